@@ -1,0 +1,71 @@
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+VERILATOR ?= verilator
+NGSPICE   ?= ngspice
+
+ENCODER  := rtl/locfa_encoder.sv
+COSIM    := build/cosim
+TB_BUILD := build/tb
+
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+RAMP_RUN  := build/signoff/locfa.sim.ramp/spec/ramp/tt
+
+.PHONY: all deps cosim tb tb-encoder tb-reset test ramp signoff clean
+
+all: cosim tb
+
+# python packages of the measurement code and the model
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
+
+# measurement code and logic benches
+test: deps cosim tb
+	$(PYTHON) -m pytest -q tests
+
+# the ramp at the typical corner, its codes and its plot
+ramp: deps cosim
+	$(SIGNOFF) sim signoff/locfa.toml ramp --corner tt
+	$(PYTHON) -m locfa.plot $(RAMP_RUN)/ramp_codes.txt doc/ramp_tt.png --title "ramp, schematic, tt"
+
+# every configuration, as CI runs it
+signoff: cosim
+	for config in $$(ls signoff/*.toml | grep -v limits); do $(SIGNOFF) run $$config || exit 1; done
+
+# encoder library for d_cosim
+cosim: $(COSIM)/locfa_encoder_cosim.so $(COSIM)/locfa_encoder_cosim.inc
+
+# vlnggen names the library after its first argument that ends in .v, so the
+# wrapper is linked in under that name
+$(COSIM)/locfa_encoder_cosim.so: rtl/locfa_encoder_cosim.sv $(ENCODER)
+	rm -rf $(COSIM)
+	mkdir -p $(COSIM)
+	ln -s ../../rtl/locfa_encoder_cosim.sv $(COSIM)/locfa_encoder_cosim.v
+	cd $(COSIM) && $(NGSPICE) vlnggen -- -Wall --top-module locfa_encoder_cosim \
+		locfa_encoder_cosim.v ../../$(ENCODER) < /dev/null
+	test -f $@
+
+# d_cosim passes the path to dlopen as it stands, so decks include this card
+# through $ROOT instead of naming the library themselves
+$(COSIM)/locfa_encoder_cosim.inc: $(COSIM)/locfa_encoder_cosim.so
+	echo '.model locfa_encoder_cosim d_cosim simulation="$(abspath $<)" delay=10p' > $@
+
+# logic benches
+tb: tb-encoder tb-reset
+
+tb-encoder:
+	mkdir -p $(TB_BUILD)
+	$(IVERILOG) -g2012 -o $(TB_BUILD)/locfa_encoder_tb.vvp tb/locfa_encoder_tb.sv $(ENCODER)
+	$(VVP) -n $(TB_BUILD)/locfa_encoder_tb.vvp
+	$(VERILATOR) --binary --timing --sched-zero-delay --top-module locfa_encoder_tb \
+		-Mdir $(TB_BUILD)/verilator -o locfa_encoder_tb tb/locfa_encoder_tb.sv $(ENCODER)
+	$(TB_BUILD)/verilator/locfa_encoder_tb +verilator+quiet
+
+tb-reset:
+	mkdir -p $(TB_BUILD)
+	$(IVERILOG) -g2012 -o $(TB_BUILD)/locfa_encoder_reset_tb.vvp tb/locfa_encoder_reset_tb.sv \
+		$(ENCODER)
+	$(VVP) -n $(TB_BUILD)/locfa_encoder_reset_tb.vvp
+
+clean:
+	rm -rf $(COSIM) $(TB_BUILD)

@@ -1,0 +1,1 @@
+"""LOCFA measurement code and behavioural model."""

@@ -5,6 +5,7 @@ locfa comparator offset by dc bisection
 .include $ROOT/ip/locfa_slice.sp
 
 .param vcm=0.96 period=2n
+.options method=gear reltol=1e-4
 
 * supplies on a shared 0.5 ohm bench ground
 vavdd avdd 0 {vdd}

@@ -28,7 +28,7 @@ while run < 3
   if run = 2
     alter @vripple[pulse] = [ -25m 25m 0.875n 50p 50p 1.95n 4n ]
   end
-  tran 10p 304n
+  tran 10p 304n 0 100p
   let vin = v(vin)
   let ck = v(x1.ck)
   let t0 = v(t0)

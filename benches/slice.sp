@@ -4,7 +4,7 @@ locfa_slice block bench
 
 .param period=2n
 .param vref=0.96
-.param small=2m large=20m switch=31.53n
+.param small=2m large=20m switch=23.53n
 .param offset=0 slope=0 center=0
 .param pdstart={vdd} ibstart=0
 .options method=gear reltol=1e-4
@@ -30,8 +30,8 @@ vckb ckb_source 0 pulse({vdd} 0 0.5n 60p 60p {period/2-60p} {period})
 rck ck_source ck 10
 rckb ckb_source ckb 10
 
-* input, changing at falling clock edges
-* the sign alternates every cycle and the step grows from small to large at switch
+* input, stepping at falling clock edges
+* the sign alternates every cycle, and the step grows from small to large at switch
 bvin vin_wave 0 v = {vref} + {offset} + {slope}*(time-{center})
 + + ({small} + ({large}-{small})*0.5*(1+tanh((time-{switch})/20p)))
 + * tanh(20*sin(pi*(time-1.53n)/{period}))
@@ -66,8 +66,8 @@ let tau_edge = edge0 + 10*period
 let tau_stop = edge0 + 11*period
 
 * decisions at the lowest, middle and highest tap
-* 7 cycles at +/- 2 mV, then 5 cycles at +/- 20 mV, the sign alternating
-* every cycle, the sample of edge n read from t just before edge n + 2
+* 6 cycles at +/- 2 mV, then 6 at +/- 20 mV, the sign alternating every
+* cycle. The sample of edge n is read from t just before edge n + 2.
 let last = 17
 let large_start = edge0 + 12*period
 let quiet_high = edge0 + 14*period - 50p
@@ -107,6 +107,12 @@ foreach level 80 96 112
   let pre_cm = (v(xdut.pre_p) + v(xdut.pre_n))/2
   meas tran pre_cm_avg avg pre_cm from=$&window_start to=$&window_end
 
+  * pd state at t = 0, and the preamp tail reaching 98 % after release
+  let pd_current = -i(vavdd)[0]
+  let pd_t = v(t)[0]
+  let settle_level = 0.98*pre_tail
+  meas tran settle when ids_pre=$&settle_level rise=1
+
   * swings at the end of each latch's regeneration, with a 20 mV input
   let l1_diff = v(xdut.l1_p) - v(xdut.l1_n)
   let l2_diff = v(xdut.l2_p) - v(xdut.l2_n)
@@ -144,6 +150,11 @@ foreach level 80 96 112
   echo "l3_tail_tap{$level}_ua = $&value"
   let value = 1e6*max(cc_high, cc_low)
   echo "cc_static_tap{$level}_ua = $&value"
+  let value = 1e6*pd_current
+  echo "pd_current_tap{$level}_ua = $&value"
+  echo "pd_t_tap{$level}_v = $&pd_t"
+  let value = 1e9*settle
+  echo "settle_tap{$level}_ns = $&value"
   let value = vdd - pre_cm_avg
   echo "pre_drop_tap{$level}_v = $&value"
   let value = abs(l1_swing)

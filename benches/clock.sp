@@ -14,16 +14,17 @@ vclkp clkpsrc 0 pulse(0 1.2 0.5n 60p 60p 940p 2n)
 vclkn clknsrc 0 pulse(1.2 0 0.5n 60p 60p 940p 2n)
 rclkp clkpsrc clkp 50
 rclkn clknsrc clkn 50
+* estimated pad and wire load
 cclkp clkp avss 20f
 cclkn clkn avss 20f
 
-* pd held until 10 ns
+* pd stands in for locfa_pd, held until 10 ns
 vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 
 xdut clkp clkn pd ck8 ckb8 ckd avdd avss dvdd locfa_clock
 
-* clock rails driven at slice 8, 2.5 ohm of wire per slice pitch
-* 40 fF estimated slice clock load and 8.8 fF estimated wire load per slice and phase
+* clock rails driven at slice 8, estimated wire of 2.5 ohm per 25 um slice pitch
+* per slice and phase, 40 fF estimated slice clock load and 8.8 fF estimated wire load
 rck0 ck0 ck1 2.5
 rckb0 ckb0 ckb1 2.5
 rck1 ck1 ck2 2.5
@@ -97,7 +98,7 @@ cckd ckd avss 100f
 .tran 2p 30n
 
 .control
-save v(ck8) v(ckb8) v(ck16) v(ckb16) v(ck0) v(ckd) v(avdd) i(vavdd) i(vdvdd)
+save v(ck8) v(ckb8) v(ck16) v(ckb16) v(ckd) v(avdd) i(vavdd) i(vdvdd)
 run
 let half = v(avdd)[1] / 2
 let low = v(avdd)[1] * 0.1
@@ -113,12 +114,13 @@ meas tran far_up when v(ck16)=half rise=1 td=20.6n
 meas tran farb_up when v(ckb16)=half rise=1 td=21.6n
 meas tran far_down when v(ck16)=half fall=1 td=21.6n
 meas tran farb_down when v(ckb16)=half fall=1 td=20.6n
-meas tran near_up when v(ck0)=half rise=1 td=20.6n
 meas tran ckd_down when v(ckd)=half fall=1 td=21.6n
 meas tran ckd_up when v(ckd)=half rise=1 td=20.6n
 meas tran rise_time trig v(ck16) val=low rise=1 td=20.6n targ v(ck16) val=high rise=1 td=20.6n
 meas tran fall_time trig v(ck16) val=high fall=1 td=21.6n targ v(ck16) val=low fall=1 td=21.6n
 meas tran stopped_swing pp v(ck8) from=2n to=10n
+meas tran stopped_ck avg v(ck8) from=2n to=10n
+meas tran stopped_ckb avg v(ckb8) from=2n to=10n
 let cross_rise_ps = (ck_up - ckb_down) * 1e12
 let cross_fall_ps = (ck_down - ckb_up) * 1e12
 let cross_far_rise_ps = (far_up - farb_down) * 1e12
@@ -134,7 +136,7 @@ let run_mw = -(run_avdd * v(avdd)[1] + run_dvdd * v(avdd)[1]) * 1e3
 let pd_swing_mv = stopped_swing * 1e3
 print cross_rise_ps cross_fall_ps cross_far_rise_ps cross_far_fall_ps
 print cross_error_ps skew_ps rise_ps fall_ps ckd_delay_ps ckd_rise_delay_ps
-print pd_avdd_ua pd_swing_mv run_mw
+print pd_avdd_ua pd_swing_mv stopped_ck stopped_ckb run_mw
 .endc
 
 .end

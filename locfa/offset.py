@@ -35,13 +35,11 @@ def read_steps(path):
 
 
 def decision(row, supply):
+    """Majority of three cycles; an input within the comparator's resolution may flip between them."""
     levels = np.array([row["first"], row["second"], row["third"]])
     if np.any((levels > 0.3 * supply) & (levels < 0.7 * supply)):
         raise RecordError(f"step {int(row['step'])}: a decision between logic levels")
-    bits = levels > 0.5 * supply
-    if bits.min() != bits.max():
-        raise RecordError(f"step {int(row['step'])}: decisions differ from cycle to cycle")
-    return bool(bits[0])
+    return bool(np.count_nonzero(levels > 0.5 * supply) >= 2)
 
 
 def offset(rows, supply, span=0.04):
@@ -49,7 +47,7 @@ def offset(rows, supply, span=0.04):
     low, high = -span, span
     for row in rows[:STEPS]:
         middle = 0.5 * (low + high)
-        if abs(row["middle"] - middle) > 1e-9:
+        if abs(row["middle"] - middle) > 1e-6:
             raise RecordError(f"step {int(row['step'])}: input {row['middle']} differs from the search's {middle}")
         if decision(row, supply):
             high = middle

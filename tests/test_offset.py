@@ -6,7 +6,8 @@ from locfa.records import RecordError
 SUPPLY = 1.2
 
 
-def bisection_log(path, threshold, vtap=0.9604, common=0.96, fingerprint_drift=0.0, bad_step=None, level=None):
+def bisection_log(path, threshold, vtap=0.9604, common=0.96, fingerprint_drift=0.0, bad_step=None, level=None,
+                  digits=12):
     """Log lines of a comparator whose input-referred threshold is vtap + threshold."""
     low, high = -0.04, 0.04
     lines = ["some ngspice output"]
@@ -18,7 +19,7 @@ def bisection_log(path, threshold, vtap=0.9604, common=0.96, fingerprint_drift=0
         if step == bad_step:
             levels[1] = SUPPLY - value if level == "flip" else level
         spread = 0.004 * (common + middle - vtap - threshold) + (fingerprint_drift if step == 12 else 0.0)
-        lines.append("bisect: " + " ".join(f"{x:.12g}" for x in [step, middle, *levels, vtap, common, spread]))
+        lines.append("bisect: " + " ".join(f"{x:.{digits}g}" for x in [step, middle, *levels, vtap, common, spread]))
         if step < 12:
             if above:
                 high = middle
@@ -51,10 +52,9 @@ def test_undecided_step_fails(tmp_path):
         off.offset(rows, SUPPLY)
 
 
-def test_flickering_decision_fails(tmp_path):
+def test_one_flipped_cycle_takes_the_majority(tmp_path):
     rows = off.read_steps(bisection_log(tmp_path / "run.log", 0.002, bad_step=7, level="flip"))
-    with pytest.raises(RecordError):
-        off.offset(rows, SUPPLY)
+    assert off.offset(rows, SUPPLY) == pytest.approx(0.002, abs=3e-5)
 
 
 def test_threshold_outside_the_range_fails(tmp_path):
@@ -79,3 +79,8 @@ def test_garbled_line_fails(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     assert off.main([str(tmp_path / "absent.log")]) == 2
+
+
+def test_six_digit_log_is_read(tmp_path):
+    rows = off.read_steps(bisection_log(tmp_path / "run.log", -0.0061, digits=6))
+    assert off.offset(rows, SUPPLY) == pytest.approx(-0.0061, abs=3e-5)

@@ -5,7 +5,7 @@ locfa comparator offset by dc bisection
 .include $ROOT/ip/locfa_slice.sp
 
 .param vcm=0.96 period=2n
-.options klu method=gear reltol=1e-4
+.options klu method=trap reltol=1e-4
 
 * supplies on a shared 0.5 ohm bench ground
 vavdd avdd 0 {vdd}
@@ -77,14 +77,14 @@ while step < 13
     let middle = 0
   end
   alter vdiff dc = $&middle
-  tran 10p 25n 0 100p
-  meas tran first find v(t) at=20.8n
-  meas tran second find v(t) at=22.8n
-  meas tran third find v(t) at=24.8n
-  meas tran vtap avg v(tap) from=20n to=25n
-  meas tran common find v(vin_cm) at=20n
-  meas tran preamp find v(xdut.pre_p) at=23.5n
-  meas tran preamn find v(xdut.pre_n) at=23.5n
+  tran 10p 19n 0 100p
+  meas tran first find v(t) at=14.8n
+  meas tran second find v(t) at=16.8n
+  meas tran third find v(t) at=18.8n
+  meas tran vtap avg v(tap) from=14n to=19n
+  meas tran common find v(vin_cm) at=14n
+  meas tran preamp find v(xdut.pre_p) at=17.5n
+  meas tran preamn find v(xdut.pre_n) at=17.5n
   let spread = preamp - preamn
   echo "bisect: $&step $&middle $&first $&second $&third $&vtap $&common $&spread"
   let ones = (first gt 0.6) + (second gt 0.6) + (third gt 0.6)

@@ -2,9 +2,8 @@ locfa threshold shift under a 50 mvpp 250 mhz square wave on avdd
 .include $ROOT/ip/locfa_core.sp
 .include $ROOT/benches/converter.inc
 
-* ripple in series with avdd, off for the clean ramp
-vavdd avdd_dc 0 {vdd}
-vripple avdd avdd_dc pulse(0 0 0 50p 50p 1.95n 4n)
+* avdd, flat for the clean ramp; its pulse levels are set for the rippled ramps
+vavdd avdd 0 pulse({vdd} {vdd} 0 50p 50p 1.95n 4n)
 
 * the ramp bench's input
 vvin vin_src 0 pwl(0 0.78 40n 0.78 296n 1.14 304n 1.14)
@@ -16,19 +15,24 @@ vpd pd_src 0 pwl(0 {dvdd} 100p 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(x1.ck) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(x1.xslice0.l1_p) v(x1.xslice0.l1_n) v(x1.xslice1.l1_p) v(x1.xslice1.l1_n) v(x1.xslice2.l1_p) v(x1.xslice2.l1_n) v(x1.xslice3.l1_p) v(x1.xslice3.l1_n) v(x1.xslice4.l1_p) v(x1.xslice4.l1_n) v(x1.xslice5.l1_p) v(x1.xslice5.l1_n) v(x1.xslice6.l1_p) v(x1.xslice6.l1_n) v(x1.xslice7.l1_p) v(x1.xslice7.l1_n) v(x1.xslice8.l1_p) v(x1.xslice8.l1_n) v(x1.xslice9.l1_p) v(x1.xslice9.l1_n) v(x1.xslice10.l1_p) v(x1.xslice10.l1_n) v(x1.xslice11.l1_p) v(x1.xslice11.l1_n) v(x1.xslice12.l1_p) v(x1.xslice12.l1_n) v(x1.xslice13.l1_p) v(x1.xslice13.l1_n) v(x1.xslice14.l1_p) v(x1.xslice14.l1_n) v(x1.xslice15.l1_p) v(x1.xslice15.l1_n) v(x1.xslice16.l1_p) v(x1.xslice16.l1_n)
+save v(avdd) v(vin) v(x1.ck) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(x1.xslice0.l1_p) v(x1.xslice0.l1_n) v(x1.xslice1.l1_p) v(x1.xslice1.l1_n) v(x1.xslice2.l1_p) v(x1.xslice2.l1_n) v(x1.xslice3.l1_p) v(x1.xslice3.l1_n) v(x1.xslice4.l1_p) v(x1.xslice4.l1_n) v(x1.xslice5.l1_p) v(x1.xslice5.l1_n) v(x1.xslice6.l1_p) v(x1.xslice6.l1_n) v(x1.xslice7.l1_p) v(x1.xslice7.l1_n) v(x1.xslice8.l1_p) v(x1.xslice8.l1_n) v(x1.xslice9.l1_p) v(x1.xslice9.l1_n) v(x1.xslice10.l1_p) v(x1.xslice10.l1_n) v(x1.xslice11.l1_p) v(x1.xslice11.l1_n) v(x1.xslice12.l1_p) v(x1.xslice12.l1_n) v(x1.xslice13.l1_p) v(x1.xslice13.l1_n) v(x1.xslice14.l1_p) v(x1.xslice14.l1_n) v(x1.xslice15.l1_p) v(x1.xslice15.l1_n) v(x1.xslice16.l1_p) v(x1.xslice16.l1_n)
 
 * clean ramp, then ripple edges at the falling clock edges (even ns), then 100 ps before
 * the rising sampling edges (odd ns)
 let run = 0
 while run < 3
   if run = 1
-    alter @vripple[pulse] = [ -25m 25m 1.975n 50p 50p 1.95n 4n ]
+    alter @vavdd[pulse] = [ $&supply_low $&supply_high 1.975n 50p 50p 1.95n 4n ]
   end
   if run = 2
-    alter @vripple[pulse] = [ -25m 25m 0.875n 50p 50p 1.95n 4n ]
+    alter @vavdd[pulse] = [ $&supply_low $&supply_high 0.875n 50p 50p 1.95n 4n ]
   end
   tran 10p 304n 0 100p
+  if run = 0
+    meas tran supply find v(avdd) at=1n
+    let supply_low = supply - 0.025
+    let supply_high = supply + 0.025
+  end
   let vin = v(vin)
   let ck = v(x1.ck)
   let t0 = v(t0)

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, the locked rows and the kit's model files. Nothing was simulated in the review. The table keeps each failing case that was found, its severity, the fix taken into the plan and what covers it now. "Not yet" names a part that is still on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A latch tau of 40 ps is out of reach with 2.5 kohm rsil loads and about 30 fF per output node (gm R near 1.8 gives 90 to 112 ps). Shrinking L1 to chase it raises the offset.
+     - serious
+     - Tau budget of 100 ps at tt and 110 ps at every corner, swing 0.3 to 0.5 V, L1 devices of at least 0.5 um2.
+     - Slice block bench (benches/slice.sp) prints L1 tau: 71, 64 and 85 ps at tt, ss_cold and ff_hot (schematic). The latch bench of the model, at every corner, is not yet built.
+   * - 2
+     - Thresholds read from L1's output at the sampling edge miss the cross-coupled pair's offset, so a comparator of 5.3 mV sigma can read 3 to 5 mV.
+     - serious
+     - Offset from a DC bisection of VIN on t[k]. Ramp thresholds from the decision flip, refined a fixed time into regeneration and never moved outside the decision's bracket.
+     - Offset bench (bisection on the decision). Test ``test_planted_cross_pair_offset_is_reported``. The calibration run of the ramp estimator against the bisection of the same seed is not yet made.
+   * - 3
+     - A fit over all samples of a ramp under a two-period ripple averages +7 / -7 mV to nothing and passes a failing seed.
+     - serious
+     - Thresholds on even and odd sampling edges apart, for the clean and each rippled ramp; the figure is the largest shift over parities, alignments and comparators.
+     - Tests ``test_alternating_ripple_reads_its_full_shift`` (both signs, both phases) and ``test_ripple_reports_the_worse_alignment``.
+   * - 4
+     - At ff_hot a start-up that fights the PD clamps, or a clock first stage left switching, each draws 10 to 19 uA of a 20 uA budget.
+     - serious
+     - Start-up switched off in PD. The first gate of CLKP and CLKN is the PD gate. The pd bench keeps the clock and VIN running.
+     - pd bench at ff_hot with the clock and a full-scale input running.
+   * - 5
+     - DATA_VALID rises 15 to 18 samples into a ramp that starts at t = 0, so UNR and code 0 are never judged, or the reset state reads as a reversal.
+     - serious
+     - PD released at t = 0, VIN held at 0.78 V for 20 cycles, the 128-cycle ramp after DATA_VALID, 4 cycles past 1.14 V, only DATA_VALID-high codes judged.
+     - Ramp bench. Test ``test_codes_before_data_valid_are_not_judged``.
+   * - 6
+     - The slice bias legs charge 130 to 430 fF of tail gate from ib alone, 8 to 26 ns after the core settles at ss_cold, so DATA_VALID can rise over unbiased comparators or pass 40 ns.
+     - serious
+     - ib = 40 uA with short tails. The startup bench loads the core with all 17 legs and measures the far slice.
+     - Startup bench at every corner; wake-up bench.
+   * - 7
+     - A 120 ps PD pulse can drop the core into its zero state, yet is shorter than the slow library's 170 ps reset pulse, so DATA_VALID stays high over bad codes.
+     - serious
+     - One conditioned PD net from a Schmitt input and a stretcher of at least 1 ns feeds every PD consumer.
+     - Wake-up bench with PD pulses of 50, 120 and 300 ps (bad_codes).
+   * - 8
+     - The extracted core is about 1,000 devices. Three ramps per ripple run pass a 30-minute run limit, and CI comes to about 50 minutes before faults.
+     - serious
+     - One ripple run per sample; minutes = 45 on the ripple bench; dummies only where matching needs them; the core timed on a 10-cycle run.
+     - The cycles bench, with the measured seconds per cycle in the README. The ripple run now holds three ramps (see case B), so its time is recorded there too.
+   * - 9
+     - Faults run after every other check on a share of the cores. A fault aimed at a long row passes the CI limit.
+     - serious
+     - Every fault aims at a short row: offset_sigma, bias_startup, pd_current, the slice's LVS or logic_bench.
+     - Not yet: no fault is planted. The four faults are on the pending list.
+   * - 10
+     - The d_cosim encoder draws no DVDD current, so the ripple bench never simulates the encoder switching (about 0.3 pC per edge, 2 mV on the shared ground).
+     - minor
+     - Kit cells clocked by ckd on DVDD, sized to the routed encoder's switched charge, stated as a proxy.
+     - Not yet: the proxy waits for the flow's switched-charge figure and is on the pending list.
+   * - A
+     - ngspice applies alterparam only after a reset, and a reset draws the mismatch again, so each bisection step tests another comparator and 40 seeds of 7 mV read about 4.5 mV.
+     - serious
+     - VIN is stepped by ``alter`` on its source, without a reset. The deck repeats its first input after the last step and the measurement fails unless the preamp output is the same to 1 uV.
+     - Offset bench and its measurement (``test_changed_mismatch_fails``).
+   * - B
+     - With the ripple edges at the falling clock edges the preamp has settled for nine time constants before each sample, so the coupling of a supply step into the taps just before sampling is never seen.
+     - serious
+     - Each ripple run holds a clean ramp and two rippled ramps, one with the edges at the falling clock edges and one with them 100 ps before the rising sampling edges. The figure is the worst over both alignments and both parities.
+     - Ripple bench; test ``test_ripple_reports_the_worse_alignment``.

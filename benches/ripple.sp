@@ -1,9 +1,14 @@
-locfa threshold shift under a 50 mvpp 250 mhz square wave on avdd
+locfa ramp under a 50 mvpp 250 mhz square wave on avdd
 .include $ROOT/ip/locfa_core.sp
 .include $ROOT/benches/converter.inc
 
-* avdd, flat for the clean ramp; its pulse levels are set for the rippled ramps
-vavdd avdd 0 pulse({vdd} {vdd} 0 50p 50p 1.95n 4n)
+* alignment 0 is the clean ramp. Alignment 1 puts the ripple edges at the falling
+* clock edges (even ns), alignment 2 puts them 100 ps before the rising sampling
+* edges (odd ns).
+.param alignment=0
+.param ripple={alignment > 0 ? 0.025 : 0}
+.param ripple_delay={alignment == 2 ? 0.875n : 1.975n}
+vavdd avdd 0 pulse({vdd - ripple} {vdd + ripple} {ripple_delay} 50p 50p 1.95n 4n)
 
 * the ramp bench's input
 vvin vin_src 0 pwl(0 0.78 40n 0.78 296n 1.14 304n 1.14)
@@ -13,72 +18,56 @@ vpd pd_src 0 pwl(0 {dvdd} 100p 0)
 
 .control
 set num_threads=1
+save v(x1.tap4) v(x1.tap8) v(x1.tap12) v(vin) v(x1.ck) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(x1.xslice0.l1_p) v(x1.xslice0.l1_n) v(x1.xslice1.l1_p) v(x1.xslice1.l1_n) v(x1.xslice2.l1_p) v(x1.xslice2.l1_n) v(x1.xslice3.l1_p) v(x1.xslice3.l1_n) v(x1.xslice4.l1_p) v(x1.xslice4.l1_n) v(x1.xslice5.l1_p) v(x1.xslice5.l1_n) v(x1.xslice6.l1_p) v(x1.xslice6.l1_n) v(x1.xslice7.l1_p) v(x1.xslice7.l1_n) v(x1.xslice8.l1_p) v(x1.xslice8.l1_n) v(x1.xslice9.l1_p) v(x1.xslice9.l1_n) v(x1.xslice10.l1_p) v(x1.xslice10.l1_n) v(x1.xslice11.l1_p) v(x1.xslice11.l1_n) v(x1.xslice12.l1_p) v(x1.xslice12.l1_n) v(x1.xslice13.l1_p) v(x1.xslice13.l1_n) v(x1.xslice14.l1_p) v(x1.xslice14.l1_n) v(x1.xslice15.l1_p) v(x1.xslice15.l1_n) v(x1.xslice16.l1_p) v(x1.xslice16.l1_n)
+tran 10p 304n 0 100p
+
+* ladder taps at the start, equal in every alignment when the mismatch is
+meas tran tap4 find v(x1.tap4) at=0
+meas tran tap8 find v(x1.tap8) at=0
+meas tran tap12 find v(x1.tap12) at=0
+let tap4_uv = 1e6 * (tap4 - 0.88)
+let tap8_uv = 1e6 * (tap8 - 0.96)
+let tap12_uv = 1e6 * (tap12 - 1.04)
+echo "fingerprint: $&tap4_uv $&tap8_uv $&tap12_uv"
+
+let vin = v(vin)
+let ck = v(x1.ck)
+let t0 = v(t0)
+let t1 = v(t1)
+let t2 = v(t2)
+let t3 = v(t3)
+let t4 = v(t4)
+let t5 = v(t5)
+let t6 = v(t6)
+let t7 = v(t7)
+let t8 = v(t8)
+let t9 = v(t9)
+let t10 = v(t10)
+let t11 = v(t11)
+let t12 = v(t12)
+let t13 = v(t13)
+let t14 = v(t14)
+let t15 = v(t15)
+let t16 = v(t16)
+let l1_0 = v(x1.xslice0.l1_p) - v(x1.xslice0.l1_n)
+let l1_1 = v(x1.xslice1.l1_p) - v(x1.xslice1.l1_n)
+let l1_2 = v(x1.xslice2.l1_p) - v(x1.xslice2.l1_n)
+let l1_3 = v(x1.xslice3.l1_p) - v(x1.xslice3.l1_n)
+let l1_4 = v(x1.xslice4.l1_p) - v(x1.xslice4.l1_n)
+let l1_5 = v(x1.xslice5.l1_p) - v(x1.xslice5.l1_n)
+let l1_6 = v(x1.xslice6.l1_p) - v(x1.xslice6.l1_n)
+let l1_7 = v(x1.xslice7.l1_p) - v(x1.xslice7.l1_n)
+let l1_8 = v(x1.xslice8.l1_p) - v(x1.xslice8.l1_n)
+let l1_9 = v(x1.xslice9.l1_p) - v(x1.xslice9.l1_n)
+let l1_10 = v(x1.xslice10.l1_p) - v(x1.xslice10.l1_n)
+let l1_11 = v(x1.xslice11.l1_p) - v(x1.xslice11.l1_n)
+let l1_12 = v(x1.xslice12.l1_p) - v(x1.xslice12.l1_n)
+let l1_13 = v(x1.xslice13.l1_p) - v(x1.xslice13.l1_n)
+let l1_14 = v(x1.xslice14.l1_p) - v(x1.xslice14.l1_n)
+let l1_15 = v(x1.xslice15.l1_p) - v(x1.xslice15.l1_n)
+let l1_16 = v(x1.xslice16.l1_p) - v(x1.xslice16.l1_n)
 set wr_singlescale
 set wr_vecnames
-save v(avdd) v(vin) v(x1.ck) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(x1.xslice0.l1_p) v(x1.xslice0.l1_n) v(x1.xslice1.l1_p) v(x1.xslice1.l1_n) v(x1.xslice2.l1_p) v(x1.xslice2.l1_n) v(x1.xslice3.l1_p) v(x1.xslice3.l1_n) v(x1.xslice4.l1_p) v(x1.xslice4.l1_n) v(x1.xslice5.l1_p) v(x1.xslice5.l1_n) v(x1.xslice6.l1_p) v(x1.xslice6.l1_n) v(x1.xslice7.l1_p) v(x1.xslice7.l1_n) v(x1.xslice8.l1_p) v(x1.xslice8.l1_n) v(x1.xslice9.l1_p) v(x1.xslice9.l1_n) v(x1.xslice10.l1_p) v(x1.xslice10.l1_n) v(x1.xslice11.l1_p) v(x1.xslice11.l1_n) v(x1.xslice12.l1_p) v(x1.xslice12.l1_n) v(x1.xslice13.l1_p) v(x1.xslice13.l1_n) v(x1.xslice14.l1_p) v(x1.xslice14.l1_n) v(x1.xslice15.l1_p) v(x1.xslice15.l1_n) v(x1.xslice16.l1_p) v(x1.xslice16.l1_n)
-
-* clean ramp, then ripple edges at the falling clock edges (even ns), then 100 ps before
-* the rising sampling edges (odd ns)
-let run = 0
-while run < 3
-  if run = 1
-    alter @vavdd[pulse] = [ $&supply_low $&supply_high 1.975n 50p 50p 1.95n 4n ]
-  end
-  if run = 2
-    alter @vavdd[pulse] = [ $&supply_low $&supply_high 0.875n 50p 50p 1.95n 4n ]
-  end
-  tran 10p 304n 0 100p
-  if run = 0
-    meas tran supply find v(avdd) at=1n
-    let supply_low = supply - 0.025
-    let supply_high = supply + 0.025
-  end
-  let vin = v(vin)
-  let ck = v(x1.ck)
-  let t0 = v(t0)
-  let t1 = v(t1)
-  let t2 = v(t2)
-  let t3 = v(t3)
-  let t4 = v(t4)
-  let t5 = v(t5)
-  let t6 = v(t6)
-  let t7 = v(t7)
-  let t8 = v(t8)
-  let t9 = v(t9)
-  let t10 = v(t10)
-  let t11 = v(t11)
-  let t12 = v(t12)
-  let t13 = v(t13)
-  let t14 = v(t14)
-  let t15 = v(t15)
-  let t16 = v(t16)
-  let l1_0 = v(x1.xslice0.l1_p) - v(x1.xslice0.l1_n)
-  let l1_1 = v(x1.xslice1.l1_p) - v(x1.xslice1.l1_n)
-  let l1_2 = v(x1.xslice2.l1_p) - v(x1.xslice2.l1_n)
-  let l1_3 = v(x1.xslice3.l1_p) - v(x1.xslice3.l1_n)
-  let l1_4 = v(x1.xslice4.l1_p) - v(x1.xslice4.l1_n)
-  let l1_5 = v(x1.xslice5.l1_p) - v(x1.xslice5.l1_n)
-  let l1_6 = v(x1.xslice6.l1_p) - v(x1.xslice6.l1_n)
-  let l1_7 = v(x1.xslice7.l1_p) - v(x1.xslice7.l1_n)
-  let l1_8 = v(x1.xslice8.l1_p) - v(x1.xslice8.l1_n)
-  let l1_9 = v(x1.xslice9.l1_p) - v(x1.xslice9.l1_n)
-  let l1_10 = v(x1.xslice10.l1_p) - v(x1.xslice10.l1_n)
-  let l1_11 = v(x1.xslice11.l1_p) - v(x1.xslice11.l1_n)
-  let l1_12 = v(x1.xslice12.l1_p) - v(x1.xslice12.l1_n)
-  let l1_13 = v(x1.xslice13.l1_p) - v(x1.xslice13.l1_n)
-  let l1_14 = v(x1.xslice14.l1_p) - v(x1.xslice14.l1_n)
-  let l1_15 = v(x1.xslice15.l1_p) - v(x1.xslice15.l1_n)
-  let l1_16 = v(x1.xslice16.l1_p) - v(x1.xslice16.l1_n)
-  if run = 0
-    wrdata ramp_clean.txt vin ck t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l1_8 l1_9 l1_10 l1_11 l1_12 l1_13 l1_14 l1_15 l1_16
-  end
-  if run = 1
-    wrdata ramp_falling.txt vin ck t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l1_8 l1_9 l1_10 l1_11 l1_12 l1_13 l1_14 l1_15 l1_16
-  end
-  if run = 2
-    wrdata ramp_rising.txt vin ck t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l1_8 l1_9 l1_10 l1_11 l1_12 l1_13 l1_14 l1_15 l1_16
-  end
-  let run = run + 1
-end
+wrdata ramp.txt vin ck t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l1_8 l1_9 l1_10 l1_11 l1_12 l1_13 l1_14 l1_15 l1_16
 .endc
 .end

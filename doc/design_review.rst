@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading it against the specification
      - Thresholds read from L1's output at the sampling edge miss the cross-coupled pair's offset, so a comparator of 5.3 mV sigma can read 3 to 5 mV.
      - serious
      - Offset from a DC bisection of VIN on t[k]. Ramp thresholds from the decision flip, refined a fixed time into regeneration and never moved outside the decision's bracket.
-     - Offset bench (bisection on the decision). Test ``test_planted_cross_pair_offset_is_reported``. The calibration run of the ramp estimator against the bisection of the same seed is not yet made.
+     - Offset bench (bisection on the decision), 4.01 mV sigma over 40 seeds at tt. Test ``test_planted_cross_pair_offset_is_reported``. The ramp estimator reads L1 250 ps into regeneration, after a first reading at 100 ps put clean even and odd thresholds 5 mV apart. Not yet: the calibration of the ramp estimator against a bisection of the same comparator and seed.
    * - 3
      - A fit over all samples of a ramp under a two-period ripple averages +7 / -7 mV to nothing and passes a failing seed.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading it against the specification
      - The extracted core is about 1,000 devices. Three ramps per ripple run pass a 30-minute run limit, and CI comes to about 50 minutes before faults.
      - serious
      - One ripple run per sample; minutes = 45 on the ripple bench; dummies only where matching needs them; the core timed on a 10-cycle run.
-     - The cycles bench, with the measured seconds per cycle in the README. The ripple run now holds three ramps (see case B), so its time is recorded there too.
+     - The cycles bench: 4.8 s per cycle at tt. The ripple bench runs its three ramps (see case B) as three single-thread processes of one mismatch draw, about 40 minutes under load. The whole run took 43 minutes on 8 cores.
    * - 9
      - Faults run after every other check on a share of the cores. A fault aimed at a long row passes the CI limit.
      - serious
@@ -66,9 +66,9 @@ The plan was reviewed before design work by reading it against the specification
      - ngspice applies alterparam only after a reset, and a reset draws the mismatch again, so each bisection step tests another comparator and 40 seeds of 7 mV read about 4.5 mV.
      - serious
      - VIN is stepped by ``alter`` on its source, without a reset. The deck repeats its first input after the last step and the measurement fails unless the preamp output is the same to 1 uV.
-     - Offset bench and its measurement (``test_changed_mismatch_fails``).
+     - Offset bench and its measurement (``test_changed_mismatch_fails``). Every one of the 40 seeds repeated its first input after the search with the same preamp output.
    * - B
      - With the ripple edges at the falling clock edges the preamp has settled for nine time constants before each sample, so the coupling of a supply step into the taps just before sampling is never seen.
      - serious
      - Each ripple run holds a clean ramp and two rippled ramps, one with the edges at the falling clock edges and one with them 100 ps before the rising sampling edges. The figure is the worst over both alignments and both parities.
-     - Ripple bench; test ``test_ripple_reports_the_worse_alignment``.
+     - Ripple bench; test ``test_ripple_reports_the_worse_alignment``. The edges before the sampling edges give the larger shift: 5.9 mV worst against 3.9 mV at the falling edges.

@@ -88,7 +88,9 @@ def shifts(folder):
         if len(values) != len(reference) or max(abs(a - b) for a, b in zip(values, reference)) > FINGERPRINT_TOLERANCE_UV:
             raise RecordError(f"the {name} ramp drew another mismatch than the clean one")
     clean = record_thresholds(runs["clean"] / "ramp.txt")
-    return {name: ripple_shift(clean, record_thresholds(runs[name] / "ramp.txt")) for name in ("falling", "rising")}
+    result = {name: ripple_shift(clean, record_thresholds(runs[name] / "ramp.txt")) for name in ("falling", "rising")}
+    result["clean_parity"] = float(abs(clean[0] - clean[1]).max())
+    return result
 
 
 def main(argv=None):
@@ -105,9 +107,10 @@ def main(argv=None):
     except (RecordError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    for name, value in result.items():
-        print(f"shift_{name}_mv = {1e3 * value:.4f}")
-    print(f"shift_mv = {1e3 * max(result.values()):.4f}")
+    print(f"shift_falling_mv = {1e3 * result['falling']:.4f}")
+    print(f"shift_rising_mv = {1e3 * result['rising']:.4f}")
+    print(f"clean_parity_mv = {1e3 * result['clean_parity']:.4f}")
+    print(f"shift_mv = {1e3 * max(result['falling'], result['rising']):.4f}")
     return 0
 
 

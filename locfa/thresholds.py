@@ -17,7 +17,7 @@ from .sampling import clock_edges
 from .transfer import COMPARATORS
 
 DECISION_READ_CYCLES = 2
-REGENERATION_TIME = 100e-12
+REGENERATION_TIME = 250e-12
 
 
 def flip_bracket(decisions):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from locfa import offset as off
@@ -84,3 +86,10 @@ def test_missing_log_fails(tmp_path):
 def test_six_digit_log_is_read(tmp_path):
     rows = off.read_steps(bisection_log(tmp_path / "run.log", -0.0061, digits=6))
     assert off.offset(rows, SUPPLY) == pytest.approx(-0.0061, abs=3e-5)
+
+
+def test_case_of_a_run_that_stopped_fails():
+    case = Path(__file__).parent / "cases" / "bisection_cut.log"
+    with pytest.raises(RecordError):
+        off.read_steps(case)
+    assert off.main([str(case)]) == 2

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -119,3 +121,9 @@ def test_command_prints_figures(tmp_path, capsys):
     assert ramp.main([str(path)]) == 0
     out = capsys.readouterr().out
     assert "missing_codes = 0" in out and "reversals = 0" in out
+
+
+def test_case_with_nan_and_short_row_fails():
+    case = Path(__file__).parent / "cases" / "ramp_garbled.txt"
+    with pytest.raises(RecordError):
+        read_wrdata(case, ramp.OUTPUTS)

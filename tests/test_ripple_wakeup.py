@@ -21,8 +21,9 @@ def write_ripple_folder(folder, falling_shift, rising_shift, prints=None):
 def test_ripple_reports_the_worse_alignment(tmp_path, falling, rising):
     write_ripple_folder(tmp_path, falling, rising)
     result = ripple.shifts(tmp_path)
-    assert max(result.values()) == pytest.approx(0.007, abs=3e-4)
+    assert max(result["falling"], result["rising"]) == pytest.approx(0.007, abs=3e-4)
     assert result["falling"] == pytest.approx(abs(falling), abs=3e-4)
+    assert result["clean_parity"] < 3e-4
 
 
 def test_ripple_with_another_mismatch_draw_fails(tmp_path):

@@ -14,7 +14,46 @@ t[16:0], ckd --> encoder (SystemVerilog, DVDD) --> CODE[3:0], UNR, OVR, DATA_VAL
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/locfa.toml` at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). The ripple figures are from the same run's records, re-read with the threshold estimator that the project now uses (doc/failures.md).
+
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| ramp: missing codes and flags | 0 | 0 | tt, ss_cold, ff_hot |
+| ramp: reversals | 0 | 0 | tt, ss_cold, ff_hot |
+| ramp: distance from the ideal bin | at most 1 LSB | 0.098 / 0.087 / 0.115 LSB | tt / ss_cold / ff_hot |
+| comparator offset sigma, 40 seeds | at most 5 mV | 4.01 mV | tt |
+| ripple shift, worst of both alignments and parities, 2 seeds | at most 6 mV | 5.86 mV (marginal, see below) | worst at ff_hot |
+| wake-up, PD released to DATA_VALID | at most 40 ns | 32.3 to 34.5 ns | worst at ss_cold |
+| codes off by more than 1 LSB while DATA_VALID is high | 0 | 0 | tt, ss_cold, ff_hot |
+| active power from AVDD, REFT and REFB | at most 22 mW | 14.5 mW | tt |
+| AVDD current in PD, clock and VIN running | at most 20 uA | 4.67 uA | ff_hot |
+| far slice tail current within 2% after PD release or supply ramp | at most 20 ns | 8.4 to 11.7 ns | worst at ss_cold |
+| model agreement, metastability, SNDR | | not measured: the model is not built yet | |
+| logic bench, reset test, flow timing and routing, DVDD power | | not measured as signoff rows yet | |
+
+The ripple shift is dominated by supply edges just before the sampling edge (5.9 mV worst) rather than at the falling clock edges (3.9 mV worst). With a clean supply the same estimator still puts even and odd thresholds up to 2.9 mV apart, so the 0.14 mV margin is smaller than the estimator's own error, and the row is treated as marginal.
+
+The ramp at tt, judged on every code with DATA_VALID high (`make ramp`, schematic):
+
+![ramp at tt](doc/ramp_tt.png)
+
+Block benches, schematic, run as plain ngspice decks with the kit's corner models (benches/slice.sp, benches/clock.sp, benches/pd_block.sp, benches/bias_block.sp):
+
+| Figure | tt | ss_cold | ff_hot | Plan budget |
+|---|---|---|---|---|
+| L1 regeneration tau | 71 ps | 64 ps | 85 ps | 100 ps at tt, 110 ps |
+| preamp gain, fixed 40 uA reference | 3.66 | 4.22 | 3.08 | 3.5 to 4 |
+| preamp bandwidth | 1.60 GHz | 1.60 GHz | 1.55 GHz | 1.5 GHz |
+| CML-to-CMOS delay | 178 ps | 203 ps | 176 ps | 200 ps at ss_cold |
+| ck and ckb cross error | 1.2 ps | 3.1 ps | 4.0 ps | 10 ps |
+| clock skew, middle to far slice | 4.4 ps | 4.4 ps | 4.5 ps | 10 ps |
+| conditioned PD width for a 50 ps pulse | 1.59 ns | 2.08 ns | 1.23 ns | 1 ns |
+
+Three plan budgets are missed in the block benches and do not reach a row of the specification: the CML-to-CMOS delay at ss_cold (203 ps against 200 ps), and the preamp gain at ss_cold and ff_hot with a fixed reference current. The constant-gm bias moves ib by -28% and +38% from tt at those corners, which the gain figures above do not include.
+
+## Run time
+
+The core, about 1,450 devices with the encoder in d_cosim, takes 4.8 s per clock cycle at tt on one thread (47.6 s for the 10-cycle `cycles` bench, `signoff sim signoff/locfa.toml cycles --corner tt`). A 152-cycle ramp takes 12 minutes alone. The longest run is the ripple bench, whose three ramps run as three single-thread processes side by side, about 40 minutes while the other benches share the machine. The whole `signoff run` took 43 minutes on 8 cores (337 CPU-minutes). CI_SENTENCE
 
 ## Using it
 

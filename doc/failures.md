@@ -34,3 +34,25 @@ Doubling the bias reference and tail widths and widening L1's clock switches rai
 The first offset run stopped at its first step: with the input exactly at the nominal threshold, the three read cycles gave 1, 0, 1.
 An input within microvolts of the threshold is decided by the comparator's memory of its last decision, so any cycle can flip.
 Each step now takes the majority of three cycles, and a level between the logic levels still fails the run.
+
+## Offset search stepped the wrong way
+
+In the first mismatch runs the bisection walked towards +40 mV although the comparator decided high at every step.
+The deck counted the three decisions with `let ones = (first > 0.6) + ...`, and ngspice's control language reads `>` in a `let` as an output redirect, so the count never existed and every step took the low branch.
+The count now uses `gt`. The measurement code also recomputes the search from the logged decisions and refuses a log whose inputs differ from it, which is how the fault showed.
+
+## Ripple supply stalled the operating point
+
+With the ripple as a second source in series with AVDD, gmin stepping failed and the operating point fell back to source stepping, which ran for over 20 minutes without finishing.
+AVDD is now one pulse source whose levels are set by a parameter, so the clean ramp has the same topology as the rippled ones.
+
+## Ripple run past its time limit
+
+One ramp of the whole core takes 12 minutes alone and about 20 minutes while the other benches load the machine, so a run that holds three ramps in one ngspice process would pass its 45-minute limit.
+The ripple bench starts its three ramps as three single-thread ngspice processes from the same corner header, which draws the same mismatch in each. Each run prints the ladder taps at t = 0, and the shift is refused unless they agree in all three.
+
+## Parity thresholds too coarse for the ripple row
+
+The first whole run missed the ripple row at every corner and seed, 6.4 to 7.2 mV. The clean ramp alone, with no ripple, gave even and odd thresholds up to 5 mV apart, so most of that figure was the estimator's own error.
+The first latch was read 100 ps into regeneration, where the offsets of its cross-coupled pair and of the later stages have not yet acted. In 4 of the 34 parity brackets of a clean ramp the latch output did not change sign across the bracket, and the estimate fell back to the bracket's middle, up to 2.8 mV off.
+The latch is now read 250 ps into regeneration (2.5 time constants at the slowest corner), where the outputs at a bracket are at most 0.27 V, still inside the 0.48 V swing. Re-read from the same records, the clean parity difference fell to 0.4 to 2.9 mV and one bracket in 34 fell back. The shift then reads 3.9 to 5.9 mV, which is inside the limit by less than the estimator's own error, so the row is marginal until the estimator is calibrated against a DC bisection of the same comparator.

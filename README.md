@@ -14,7 +14,7 @@ t[16:0], ckd --> encoder (SystemVerilog, DVDD) --> CODE[3:0], UNR, OVR, DATA_VAL
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/locfa.toml` at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). The ripple figures are from the same run's records, re-read with the threshold estimator that the project now uses (doc/failures.md).
+Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone, at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). That run ends in SIGNOFF OPEN: every row it measures is met, and the rows of the model, logic and flow benches, which are not built yet, stand in signoff/pending.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -53,7 +53,7 @@ Three plan budgets are missed in the block benches and do not reach a row of the
 
 ## Run time
 
-The core, about 1,450 devices with the encoder in d_cosim, takes 4.8 s per clock cycle at tt on one thread (47.6 s for the 10-cycle `cycles` bench, `signoff sim signoff/locfa.toml cycles --corner tt`). A 152-cycle ramp takes 12 minutes alone. The longest run is the ripple bench, whose three ramps run as three single-thread processes side by side, about 40 minutes while the other benches share the machine. The whole `signoff run` took 43 minutes on 8 cores (337 CPU-minutes). CI_SENTENCE
+The core, about 1,450 devices with the encoder in d_cosim, takes 4.8 s per clock cycle at tt on one thread (47.6 s for the 10-cycle `cycles` bench, `signoff sim signoff/locfa.toml cycles --corner tt`). A 152-cycle ramp takes 12 minutes alone. The longest run is the ripple bench, whose three ramps run as three single-thread processes side by side, about 40 minutes while the other benches share the machine. The whole `signoff run` took 43 minutes on 8 cores (337 CPU-minutes). That `.ci/run` on a clean clone, with the tests and the encoder build, took 46 minutes.
 
 ## Using it
 

@@ -11,18 +11,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .records import RecordError, read_wrdata
-from .thresholds import extract, parity_thresholds, ripple_shift
-from .transfer import COMPARATORS
+from .records import RecordError
+from .thresholds import record_thresholds, ripple_shift
 
 ALIGNMENTS = {"clean": 0, "falling": 1, "rising": 2}
-REQUIRED = ("vin", "ck") + tuple(f"t{k}" for k in range(COMPARATORS))
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FINGERPRINT_TOLERANCE_UV = 0.5
-
-
-def record_thresholds(path):
-    return parity_thresholds(*extract(read_wrdata(path, REQUIRED)))
 
 
 def deck(template, header, netlist, alignment):
@@ -49,9 +43,12 @@ def fingerprint(log):
     for line in Path(log).read_text().splitlines():
         if line.startswith("fingerprint:"):
             try:
-                return [float(value) for value in line.split()[1:]]
+                values = [float(value) for value in line.split()[1:]]
             except ValueError:
                 break
+            if values:
+                return values
+            break
     raise RecordError(f"{log}: no readable fingerprint line")
 
 

@@ -18,6 +18,7 @@ from .transfer import COMPARATORS
 
 DECISION_READ_CYCLES = 2
 REGENERATION_TIME = 250e-12
+REQUIRED = ("time", "vin", "ck") + tuple(f"t{k}" for k in range(COMPARATORS))
 
 
 def flip_bracket(decisions):
@@ -96,17 +97,17 @@ def extract(columns, comparators=COMPARATORS, regeneration_time=REGENERATION_TIM
     return vin, decisions, latch
 
 
+def record_thresholds(path):
+    """Parity thresholds of a ramp record, shape (2, comparators)."""
+    return parity_thresholds(*extract(read_wrdata(path, REQUIRED)))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Comparator thresholds from ramp records.")
+    parser = argparse.ArgumentParser(description="Comparator thresholds from a ramp record.")
     parser.add_argument("record", help="wrdata file with time, vin, ck, t0..t16 and optionally l1_0..l1_16")
-    parser.add_argument("--rippled", help="a second record of the same ramp with supply ripple")
     arguments = parser.parse_args(argv)
-    required = ("time", "vin", "ck") + tuple(f"t{k}" for k in range(COMPARATORS))
     try:
-        clean = parity_thresholds(*extract(read_wrdata(arguments.record, required)))
-        if arguments.rippled:
-            rippled = parity_thresholds(*extract(read_wrdata(arguments.rippled, required)))
-            print(f"shift_mv = {1e3 * ripple_shift(clean, rippled):.4f}")
+        clean = record_thresholds(arguments.record)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -46,6 +46,12 @@ def test_ripple_without_fingerprint_fails(tmp_path):
         ripple.shifts(tmp_path)
 
 
+def test_ripple_with_an_empty_fingerprint_fails(tmp_path):
+    write_ripple_folder(tmp_path, 0.001, 0.001, prints={"clean": "", "falling": "", "rising": ""})
+    with pytest.raises(RecordError):
+        ripple.shifts(tmp_path)
+
+
 def test_ripple_deck_sets_its_alignment(tmp_path):
     template = tmp_path / "ripple.sp"
     template.write_text("title line\n.param alignment=0\nv1 a 0 1\n")

@@ -6,7 +6,7 @@ Each note gives the symptom, the cause and the fix.
 
 The power bench (80 ns of the whole core with the encoder) took 21 minutes of CPU, about 0.1 s per time point.
 Three things added up: the print step of 10 ps also became the largest time step, the XSPICE bridges of the encoder made ngspice cut trtol from 7 to 1, and the sparse solver spent more time than the PSP device evaluations on a matrix of about 1,300 devices.
-The converter decks now set a largest step of 100 ps, the KLU solver, `xtrtol=7` and trapezoidal integration at reltol 1e-3. A 10-cycle run fell from 251 s to 37 s, and the 152-cycle ramp at tt takes 12 minutes. The offset bench, which judges millivolts, keeps gear integration at reltol 1e-4.
+The converter decks now set a largest step of 100 ps, the KLU solver, `xtrtol=7` and trapezoidal integration at reltol 1e-3. A 10-cycle run fell from 251 s to 37 s, and the 152-cycle ramp at tt takes 12 minutes. The offset bench, which judges millivolts, keeps reltol 1e-4 (with KLU and trapezoidal integration).
 
 ## Slice decisions stuck at small inputs
 

@@ -39,6 +39,26 @@ rpd pd_src pdin 50
 
 x1 vin reft_f reft_s refb_f refb_s clkp clkn pdin t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 ckd pdc avdd avss dvdd locfa_core
 
+* encoder inputs and their wires, and the encoder's clock tree
+cload_t0 t0 0 25f
+cload_t1 t1 0 25f
+cload_t2 t2 0 25f
+cload_t3 t3 0 25f
+cload_t4 t4 0 25f
+cload_t5 t5 0 25f
+cload_t6 t6 0 25f
+cload_t7 t7 0 25f
+cload_t8 t8 0 25f
+cload_t9 t9 0 25f
+cload_t10 t10 0 25f
+cload_t11 t11 0 25f
+cload_t12 t12 0 25f
+cload_t13 t13 0 25f
+cload_t14 t14 0 25f
+cload_t15 t15 0 25f
+cload_t16 t16 0 25f
+cload_ckd ckd 0 100f
+
 * encoder through d_cosim, every bridge at 10 ps or less
 .include $ROOT/build/cosim/locfa_encoder_cosim.inc
 .model to_logic adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=1p fall_delay=1p)

@@ -28,6 +28,26 @@ xslice16 vin reft_s lad16 reft_f ib16 ck ckb pdc pdb t16 avdd avss locfa_slice
 xcmid tap8 avss cap_cmim w=30u l=30u
 
 * estimated wire loads until the array is drawn
+* slices on a 25 um pitch, the bias core at the slice 0 end, about 0.1 ff/um
 cwire_vin vin avss 120f
 cwire_ckd ckd avss 60f
+cwire_pdc pdc avss 45f
+cwire_pdb pdb avss 45f
+cwire_ib0 ib0 avss 2.5f
+cwire_ib1 ib1 avss 5f
+cwire_ib2 ib2 avss 7.5f
+cwire_ib3 ib3 avss 10f
+cwire_ib4 ib4 avss 12.5f
+cwire_ib5 ib5 avss 15f
+cwire_ib6 ib6 avss 17.5f
+cwire_ib7 ib7 avss 20f
+cwire_ib8 ib8 avss 22.5f
+cwire_ib9 ib9 avss 25f
+cwire_ib10 ib10 avss 27.5f
+cwire_ib11 ib11 avss 30f
+cwire_ib12 ib12 avss 32.5f
+cwire_ib13 ib13 avss 35f
+cwire_ib14 ib14 avss 37.5f
+cwire_ib15 ib15 avss 40f
+cwire_ib16 ib16 avss 42.5f
 .ends locfa_core

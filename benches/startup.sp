@@ -74,13 +74,28 @@ let drop_release = 2 * v(avddr) - v(xr.xslice16.pre_p) - v(xr.xslice16.pre_n)
 let drop_ramp = 2 * v(avdds) - v(xs.xslice16.pre_p) - v(xs.xslice16.pre_n)
 meas tran final_release avg drop_release from=36n to=40n
 meas tran final_ramp avg drop_ramp from=36n to=40n
-let error_release = abs(drop_release / final_release - 1)
-let error_ramp = abs(drop_ramp / final_ramp - 1)
-meas tran last_release when error_release=0.02 cross=last
-meas tran last_ramp when error_ramp=0.02 cross=last
+
+* last instant outside 2%, read from the vectors so that a core that never
+* starts gives a figure rather than a failed measure
+let last_release = vecmax(time * (abs(drop_release - final_release) gt 0.02 * final_release))
+let last_ramp = vecmax(time * (abs(drop_ramp - final_ramp) gt 0.02 * final_ramp))
+
+* a core left in its zero state is settled at nothing: the whole run is its time
+let run_end = 40n
+if final_release lt 0.2
+  let last_release = run_end
+  echo "note: the far slice's tail carries no current after PD release"
+end
+if final_ramp lt 0.2
+  let last_ramp = run_end
+  echo "note: the far slice's tail carries no current after the supply ramp"
+end
+
 let settle_release_ns = last_release * 1e9
 let settle_ramp_ns = last_ramp * 1e9
 let settle_ns = max(settle_release_ns, settle_ramp_ns)
+echo "final_drop_release_v = $&final_release"
+echo "final_drop_ramp_v = $&final_ramp"
 echo "settle_release_ns = $&settle_release_ns"
 echo "settle_ramp_ns = $&settle_ramp_ns"
 echo "settle_ns = $&settle_ns"

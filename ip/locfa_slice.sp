@@ -17,9 +17,6 @@ xpre_tail pre_tail pre_bias pre_foot avss sg13_lv_nmos w=20u l=0.35u ng=8
 * the latch tails kick nbias at every clock edge, so the preamp tail gate
 * sits behind 10 kohm, 0.75 ns with its own gate capacitance
 xrpre_bias nbias pre_bias avss rppd w=0.5u l=19.5u
-* estimated wire load, preamp to l1
-cw_pre_n pre_n avss 3f
-cw_pre_p pre_p avss 3f
 
 * l1, regenerates while ck is high
 * 0.6 um2, 2 mV referred to vin behind the preamp
@@ -36,9 +33,6 @@ xl1_tail l1_tail nbias l1_foot avss sg13_lv_nmos w=18u l=0.25u ng=12
 * 3.6 kohm rppd, 0.44 to 0.49 V swing across corners
 xrl1_n avdd l1_n avss rppd w=0.5u l=6.8u
 xrl1_p avdd l1_p avss rppd w=0.5u l=6.8u
-* estimated wire load, l1 to l2
-cw_l1_n l1_n avss 3f
-cw_l1_p l1_p avss 3f
 
 * l2, regenerates while ck is low
 * minimum length, offset here is divided by the gain ahead
@@ -59,9 +53,6 @@ xl2_tail l2_tail nbias l2_foot avss sg13_lv_nmos w=18u l=0.25u ng=12
 * 3.6 kohm rppd, as l1
 xrl2_n avdd l2_n avss rppd w=0.5u l=6.8u
 xrl2_p avdd l2_p avss rppd w=0.5u l=6.8u
-* estimated wire load, l2 to l3
-cw_l2_n l2_n avss 3f
-cw_l2_p l2_p avss 3f
 
 * l3, regenerates while ck is high
 * minimum length, tau near 75 ps into the level shifter
@@ -77,9 +68,6 @@ xl3_tail l3_tail nbias l3_foot avss sg13_lv_nmos w=18u l=0.25u ng=12
 * 3.6 kohm rppd, as l1
 xrl3_n avdd l3_n avss rppd w=0.5u l=6.8u
 xrl3_p avdd l3_p avss rppd w=0.5u l=6.8u
-* estimated wire load, l3 to the level shifter
-cw_l3_n l3_n avss 3f
-cw_l3_p l3_p avss 3f
 
 * cml to cmos
 * l3 sits too high for a mirror-loaded pair to pull the inverter input below
@@ -144,9 +132,5 @@ xpd_cc_p cc_p pdb avdd avdd sg13_lv_pmos w=0.2u l=0.13u
 xpd_cc_n cc_n pdb avdd avdd sg13_lv_pmos w=0.2u l=0.13u
 xpd_cc_mirror cc_mirror pd avss avss sg13_lv_nmos w=0.2u l=0.13u
 xpd_cc_out cc_out pdb avdd avdd sg13_lv_pmos w=0.2u l=0.13u
-
-* estimated wire load, clock inputs
-cw_ck ck avss 10f
-cw_ckb ckb avss 10f
 
 .ends locfa_slice

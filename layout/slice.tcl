@@ -107,7 +107,7 @@ proc stub {x y index net {first via1}} {
         via $first $x $y
     }
     vwire metal2 $x $y $ty
-    via via2 $x $ty x
+    via via2 $x $ty
     reach $index $net $x
 }
 
@@ -283,6 +283,7 @@ label_at lad_hi metal2 $ladder_x [expr {$height - 0.2}]
 foreach y [list $tap_lo $tap_hi] {
     via via2 $tap_x $y x
     via via3 $tap_x $y x
+    rect metal3 [expr {$tap_x - 0.3}] [expr {$y - 0.18}] [expr {$tap_x + 0.3}] [expr {$y + 0.18}]
 }
 vwire metal4 $tap_x $tap_lo $tap_hi 0.4
 label_at tap metal4 $tap_x [expr {$height / 2.0}]
@@ -421,6 +422,7 @@ foreach {k row side} [list 0 0 1 [expr {$pre_count - 1}] $pre_count -1] {
 set vin_x $gate_a
 via via2 $vin_x $pre_y x
 via via3 $vin_x $pre_y x
+rect metal3 [expr {$vin_x - 0.3}] [expr {$pre_y - 0.18}] [expr {$vin_x + 0.3}] [expr {$pre_y + 0.18}]
 vwire metal4 $vin_x 0 $height 0.6
 label_at vin metal4 $vin_x [expr {$height / 2.0}]
 via via3 $tap_x [track 9] x
@@ -428,7 +430,7 @@ reach 9 tap $tap_x
 
 # preamp tail and its power-down switch
 set pitch [expr {$size(pre_tail_l) + 0.38}]
-set x [expr {$gate_b + 0.5 + $size(pre_tail_nf) / 2.0 * $pitch}]
+set x [expr {$gate_b + 0.65 + $size(pre_tail_nf) / 2.0 * $pitch}]
 set finger [expr {double($size(pre_tail_w)) / $size(pre_tail_nf)}]
 mos xpre_tail nmos $size(pre_tail_w) $size(pre_tail_l) $size(pre_tail_nf) $x [expr {$bottom_row + $finger / 2.0}]
 for {set k 0} {$k <= $size(pre_tail_nf)} {incr k} {
@@ -607,7 +609,7 @@ stage_loads l3 [expr {$x - 4.0}] {9 l3_n} {12 l3_p}
 set x [expr {$x + 1.8}]
 island xcc_in $size(cc_in_w) 0.13 $x
 island_wire xcc_in {12 l3_p} {10 cc_p} {5 cc_tail} {11 cc_n} {9 l3_n}
-set logic_x [expr {$x + 1.8}]
+set logic_x [expr {$x + 2.2}]
 
 # name type w l drain source gate, each a {track net} or avss/avdd
 set lower [list \

@@ -48,10 +48,16 @@ set avdd_rail {28.6 29.4}
 set bottom_row 2.6
 set top_row 27.6
 set track_base 10.2
+set low_base 5.2
 set track_pitch 0.6
 
+# tracks 0 and up form the channel between the rows; the latch outputs run
+# on tracks -1 to -4, low over the bottom row, to keep their stubs short
 proc track {index} {
-    global track_base track_pitch
+    global track_base low_base track_pitch
+    if {$index < 0} {
+        return [expr {$low_base - ($index + 1) * $track_pitch}]
+    }
     return [expr {$track_base + $index * $track_pitch}]
 }
 
@@ -106,7 +112,17 @@ proc stub {x y index net {first via1}} {
     if {$first ne ""} {
         via $first $x $y
     }
-    vwire metal2 $x $y $ty
+
+    # as wide as the via pads, so that no notch forms between them, and
+    # long enough for the minimum metal2 area
+    set y1 [expr {min($y, $ty) - 0.18}]
+    set y2 [expr {max($y, $ty) + 0.18}]
+    set short [expr {0.6 - ($y2 - $y1)}]
+    if {$short > 0} {
+        set y1 [expr {$y1 - $short / 2.0}]
+        set y2 [expr {$y2 + $short / 2.0}]
+    }
+    vwire metal2 $x $y1 $y2 0.26
     via via2 $x $ty
     reach $index $net $x
 }
@@ -387,8 +403,8 @@ for {set k 0} {$k <= $pre_count} {incr k} {
     }
 }
 stub $pre_x $y2 6 pre_tail ""
-stub [lindex $strap(pre_n) 0] $y2 10 pre_n ""
-stub [lindex $strap(pre_p) 0] $y2 11 pre_p ""
+stub [lindex $strap(pre_n) 0] $y2 -1 pre_n ""
+stub [lindex $strap(pre_p) 0] $y2 -3 pre_p ""
 
 # gates: A from the left pads, B from the right pads, each on a metal2 strap
 set gate_a [expr {$pre_x - $reach_x - 0.23}]
@@ -477,8 +493,8 @@ supply xrpre_[expr {2 * $segments - 1}]
 set last_n xrpre_[expr {$segments - 1}]
 set last_p xrpre_$segments
 set end [expr {$segments % 2 == 1 ? "bottom" : "top"}]
-head $last_n $end [expr {$dev($last_n,x) - 0.6}] 10 pre_n
-head $last_p $end [expr {$dev($last_p,x) + 0.6}] 11 pre_p
+head $last_n $end [expr {$dev($last_n,x) - 0.6}] -1 pre_n
+head $last_p $end [expr {$dev($last_p,x) + 0.6}] -3 pre_p
 set stage_x [expr {$dev(xrpre_[expr {2 * $segments - 1}],x) + 1.5}]
 
 # a latch stage: pairs, clock switches, tail and power-down switch on the
@@ -538,8 +554,21 @@ proc stage_loads {stage x n p} {
     res xr${stage}_p rppd $size(load_w) $size(load_l) [expr {$x + 1.5}] $y
     supply xr${stage}_n
     supply xr${stage}_p
-    head xr${stage}_n bottom $x {*}$n
-    head xr${stage}_p bottom [expr {$x + 1.5}] {*}$p
+    drop xr${stage}_n {*}$n
+    drop xr${stage}_p {*}$p
+}
+# a load's bottom head down to a low track on metal4, over the stubs below
+proc drop {name index net} {
+    global dev
+    set x $dev($name,x)
+    set y $dev($name,bottom)
+    set ty [track $index]
+    via via2 $x $y
+    via via3 $x $y
+    rect metal3 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+    vwire metal4 $x $ty $y
+    via via3 $x $ty x
+    reach $index $net $x
 }
 
 # l1: track and cross pairs each as two mirrored islands (ABBA) between
@@ -547,68 +576,68 @@ proc stage_loads {stage x n p} {
 set w [expr {$size(l1_track_w) / 2.0}]; set l $size(l1_track_l)
 set x [expr {$stage_x + 1.2}]
 island xl1_track_a $w $l $x
-island_wire xl1_track_a {11 pre_p} {9 l1_n} {7 l1_track} {12 l1_p} {10 pre_n}
+island_wire xl1_track_a {-3 pre_p} {-2 l1_n} {7 l1_track} {-4 l1_p} {-1 pre_n}
 set x [expr {$x + 2 * ($l + 0.38) + 1.64}]
 island xl1_track_b $w $l $x
-island_wire xl1_track_b {10 pre_n} {12 l1_p} {7 l1_track} {9 l1_n} {11 pre_p}
+island_wire xl1_track_b {-1 pre_n} {-4 l1_p} {7 l1_track} {-2 l1_n} {-3 pre_p}
 dummy_poly xl1_track_a -1
 dummy_poly xl1_track_b 1
 set w [expr {$size(l1_cross_w) / 2.0}]; set l $size(l1_cross_l)
 set x [expr {$x + 2 * ($l + 0.38) + 1.7}]
 island xl1_cross_a $w $l $x
-island_wire xl1_cross_a {12 l1_p} {9 l1_n} {8 l1_cross} {12 l1_p} {9 l1_n}
+island_wire xl1_cross_a {-4 l1_p} {-2 l1_n} {8 l1_cross} {-4 l1_p} {-2 l1_n}
 set x [expr {$x + 2 * ($l + 0.38) + 1.64}]
 island xl1_cross_b $w $l $x
-island_wire xl1_cross_b {9 l1_n} {12 l1_p} {8 l1_cross} {9 l1_n} {12 l1_p}
+island_wire xl1_cross_b {-2 l1_n} {-4 l1_p} {8 l1_cross} {-2 l1_n} {-4 l1_p}
 dummy_poly xl1_cross_a -1
 dummy_poly xl1_cross_b 1
 set x [expr {$x + 2 * ($l + 0.38) + 1.64}]
 island xl1_clk $size(l1_clk_w) $size(l1_clk_l) $x
 island_wire xl1_clk {4 ckb} {7 l1_track} {6 l1_tail} {8 l1_cross} {3 ck}
 set x [stage_tail l1 [expr {[col xl1_clk 2] + 1.15}]]
-stage_loads l1 [expr {$x - 4.0}] {9 l1_n} {12 l1_p}
+stage_loads l1 [expr {$x - 4.0}] {-2 l1_n} {-4 l1_p}
 
 # l2, with its neutralising devices between the track and cross pairs
 set x [expr {$x + 1.8}]
 island xl2_track $size(l2_track_w) $size(l2_track_l) $x
-island_wire xl2_track {12 l1_p} {10 l2_n} {7 l2_track} {11 l2_p} {9 l1_n}
+island_wire xl2_track {-4 l1_p} {-1 l2_n} {7 l2_track} {-3 l2_p} {-2 l1_n}
 set x [expr {$x + 2.0}]
 mos xl2_neut_n nmos $size(l2_neut_w) $size(l2_neut_l) 1 $x [expr {$bottom_row + $size(l2_neut_w) / 2.0}]
-sd xl2_neut_n 0 11 l2_p
-sd xl2_neut_n 1 11 l2_p
-gate xl2_neut_n [expr {[col xl2_neut_n 1] + 0.5}] 12 l1_p
+sd xl2_neut_n 0 -3 l2_p
+sd xl2_neut_n 1 -3 l2_p
+gate xl2_neut_n [expr {[col xl2_neut_n 1] + 0.5}] -4 l1_p
 set x [expr {$x + 1.8}]
 mos xl2_neut_p nmos $size(l2_neut_w) $size(l2_neut_l) 1 $x [expr {$bottom_row + $size(l2_neut_w) / 2.0}]
-sd xl2_neut_p 0 10 l2_n
-sd xl2_neut_p 1 10 l2_n
-gate xl2_neut_p [expr {[col xl2_neut_p 1] + 0.5}] 9 l1_n
+sd xl2_neut_p 0 -1 l2_n
+sd xl2_neut_p 1 -1 l2_n
+gate xl2_neut_p [expr {[col xl2_neut_p 1] + 0.5}] -2 l1_n
 set x [expr {$x + 2.3}]
 island xl2_cross $size(l2_cross_w) $size(l2_cross_l) $x
-island_wire xl2_cross {11 l2_p} {10 l2_n} {8 l2_cross} {11 l2_p} {10 l2_n}
+island_wire xl2_cross {-3 l2_p} {-1 l2_n} {8 l2_cross} {-3 l2_p} {-1 l2_n}
 set x [expr {$x + 2.7}]
 island xl2_clk $size(l2_clk_w) $size(l2_clk_l) $x
 island_wire xl2_clk {3 ck} {7 l2_track} {6 l2_tail} {8 l2_cross} {4 ckb}
 set x [stage_tail l2 [expr {[col xl2_clk 2] + 1.15}]]
-stage_loads l2 [expr {$x - 4.0}] {10 l2_n} {11 l2_p}
+stage_loads l2 [expr {$x - 4.0}] {-1 l2_n} {-3 l2_p}
 
 # l3
 set x [expr {$x + 1.8}]
 island xl3_track $size(l3_track_w) $size(l3_track_l) $x
-island_wire xl3_track {11 l2_p} {9 l3_n} {7 l3_track} {12 l3_p} {10 l2_n}
+island_wire xl3_track {-3 l2_p} {-2 l3_n} {7 l3_track} {-4 l3_p} {-1 l2_n}
 set x [expr {$x + 2.6}]
 island xl3_cross $size(l3_cross_w) $size(l3_cross_l) $x
-island_wire xl3_cross {12 l3_p} {9 l3_n} {8 l3_cross} {12 l3_p} {9 l3_n}
+island_wire xl3_cross {-4 l3_p} {-2 l3_n} {8 l3_cross} {-4 l3_p} {-2 l3_n}
 set x [expr {$x + 2.6}]
 island xl3_clk $size(l3_clk_w) $size(l3_clk_l) $x
 island_wire xl3_clk {4 ckb} {7 l3_track} {6 l3_tail} {8 l3_cross} {3 ck}
 set x [stage_tail l3 [expr {[col xl3_clk 2] + 1.15}]]
-stage_loads l3 [expr {$x - 4.0}] {9 l3_n} {12 l3_p}
+stage_loads l3 [expr {$x - 4.0}] {-2 l3_n} {-4 l3_p}
 
 # cml to cmos and hold latch: an NMOS row and a PMOS row, each device with
 # its own pair of stubs, the PMOS slots between the NMOS ones
 set x [expr {$x + 1.8}]
 island xcc_in $size(cc_in_w) 0.13 $x
-island_wire xcc_in {12 l3_p} {10 cc_p} {5 cc_tail} {11 cc_n} {9 l3_n}
+island_wire xcc_in {-4 l3_p} {10 cc_p} {5 cc_tail} {11 cc_n} {-2 l3_n}
 set logic_x [expr {$x + 2.2}]
 
 # name type w l drain source gate, each a {track net} or avss/avdd
@@ -663,7 +692,7 @@ foreach {name w l drain source gate} $upper {
     logic $name pmos $w $l $x $drain $source $gate
     set x [expr {$x + 3.2}]
 }
-set width [expr {$x + 0.2}]
+set width [expr {ceil(($x + 0.2) * 100.0) / 100.0}]
 
 # the PMOS row sits in one well, tied under the avdd rail
 set well_x1 [expr {$logic_x + 0.4}]
@@ -709,9 +738,9 @@ power avdd $avdd_x [expr {([lindex $avdd_rail 0] + [lindex $avdd_rail 1]) / 2.0}
 tracks
 label_at t metal3 [tcl::mathfunc::max {*}$span(17,t)] [track 17]
 
-# the abutment box is the slice pitch
+# the abutment box is the slice pitch, given in microns
 select top cell
-property FIXED_BBOX [list 0 0 [expr {int(round($width * 200))}] [expr {int(round($height * 200))}]]
+property FIXED_BBOX [list 0 0 $width $height]
 puts [format "locfa_slice: width %.3f um, height %.3f um" $width $height]
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]

@@ -1,0 +1,84 @@
+locfa_slice decisions at a few mV and first-latch regeneration
+.include $ROOT/ip/locfa_slice.sp
+
+.param period=2n vref=0.96 small=3m
+.options method=gear reltol=1e-4
+
+xdut vin tap lad_lo lad_hi ib ck ckb pd pdb t avdd avss locfa_slice
+
+* supplies
+vavdd avdd 0 {vdd}
+vavss avss 0 0
+
+* bias core stand-in, 40 uA into ib with the output's own capacitance
+iib avdd ib_source 40u
+rib ib_source ib 1k
+cib ib_source 0 50f
+
+* power-down released
+vpd pd_source 0 0
+vpdb pdb_source 0 {vdd}
+rpd pd_source pd 100
+rpdb pdb_source pdb 100
+
+* clock, 60 ps edges through 50 ohm, rising edges at 0.53 ns + k period
+vck ck_source 0 pulse(0 {vdd} 0.5n 60p 60p {period/2 - 60p} {period})
+vckb ckb_source 0 pulse({vdd} 0 0.5n 60p 60p {period/2 - 60p} {period})
+rck ck_source ck 50
+rckb ckb_source ckb 50
+
+* input through 50 ohm, small either side of the tap, the sign changing at
+* every falling clock edge
+bvin vin_wave 0 v = {vref} + {small} * tanh(20 * sin(pi * (time - 1.53n) / {period}))
+rvin vin_wave vin 50
+
+* ladder ends through 750 ohm, so the tap sees about 400 ohm
+vlad_lo lad_lo_source 0 {vref - 0.16}
+vlad_hi lad_hi_source 0 {vref + 0.16}
+rlad_lo lad_lo_source lad_lo 750
+rlad_hi lad_hi_source lad_hi 750
+
+* encoder input and its wire
+ct t 0 25f
+
+.control
+set num_threads=1
+set noaskquit
+let period = 2n
+let vref = 0.96
+let edge0 = 0.53n
+let step = 5p
+let first = 3
+let last = 8
+let stop = edge0 + (last + 2) * period
+save v(vin_wave) v(t) v(avdd) v(xdut.l1_p) v(xdut.l1_n)
+tran $&step $&stop
+let vdd = v(avdd)[0]
+set vdd_value = $&vdd
+
+* the sample of edge n is read from t 100 ps before edge n + 2
+linearize v(vin_wave) v(t) v(xdut.l1_p) v(xdut.l1_n)
+let errors = 0
+let n = first
+while n le last
+  let sample = floor((edge0 + n * period) / step + 0.5)
+  let check = floor((edge0 + (n + 2) * period - 100p) / step + 0.5)
+  let want = v(vin_wave)[sample] gt vref
+  let got = v(t)[check] gt $vdd_value / 2
+  if want ne got
+    let errors = errors + 1
+  end
+  let n = n + 1
+end
+echo "decision_errors = $&errors"
+
+* regeneration after the last judged edge, from 20 mV to 80 mV apart
+let edge = edge0 + last * period
+let l1_size = abs(v(xdut.l1_p) - v(xdut.l1_n))
+meas tran grow_small when l1_size=20m rise=1 from=$&edge
+meas tran grow_large when l1_size=80m rise=1 from=$&edge
+let value = 1e12 * (grow_large - grow_small) / ln(4)
+echo "l1_tau_ps = $&value"
+.endc
+
+.end

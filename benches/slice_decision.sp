@@ -1,7 +1,7 @@
-locfa_slice decisions at a few mV and first-latch regeneration
+locfa_slice decisions at 2 mV either side of the tap, and first-latch regeneration
 .include $ROOT/ip/locfa_slice.sp
 
-.param period=2n vref=0.96 small=3m
+.param period=2n vref=0.96 small=2m tiny=0.3m switch=17.53n
 .options method=gear reltol=1e-4
 
 xdut vin tap lad_lo lad_hi ib ck ckb pd pdb t avdd avss locfa_slice
@@ -28,8 +28,11 @@ rck ck_source ck 50
 rckb ckb_source ckb 50
 
 * input through 50 ohm, small either side of the tap, the sign changing at
-* every falling clock edge
-bvin vin_wave 0 v = {vref} + {small} * tanh(20 * sin(pi * (time - 1.53n) / {period}))
+* every falling clock edge; tiny for the last edge, so that the first latch
+* starts its regeneration from a few mV
+bvin vin_wave 0 v = {vref}
++ + ({small} + ({tiny} - {small}) * 0.5 * (1 + tanh((time - {switch}) / 20p)))
++ * tanh(20 * sin(pi * (time - 1.53n) / {period}))
 rvin vin_wave vin 50
 
 * ladder ends through 750 ohm, so the tap sees about 400 ohm
@@ -72,8 +75,8 @@ while n le last
 end
 echo "decision_errors = $&errors"
 
-* regeneration after the last judged edge, from 20 mV to 80 mV apart
-let edge = edge0 + last * period
+* regeneration after the next edge, from 20 mV to 80 mV apart
+let edge = edge0 + (last + 1) * period
 let l1_size = abs(v(xdut.l1_p) - v(xdut.l1_n))
 meas tran grow_small when l1_size=20m rise=1 from=$&edge
 meas tran grow_large when l1_size=80m rise=1 from=$&edge

@@ -9,9 +9,14 @@ TB_BUILD := build/tb
 
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
+MAGIC     ?= magic
+# a python with the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT    := build/layout
 RAMP_RUN  := build/signoff/locfa.sim.ramp/spec/ramp/tt
 
-.PHONY: all deps cosim tb tb-encoder tb-reset test ramp signoff clean
+.PHONY: all deps cosim tb tb-encoder tb-reset test ramp signoff layout layout-png clean
 
 all: cosim tb
 
@@ -29,8 +34,24 @@ ramp: deps cosim
 	$(PYTHON) -m locfa.plot $(RAMP_RUN)/ramp_codes.txt doc/ramp_tt.png --title "ramp, schematic, tt"
 
 # every configuration, as CI runs it
-signoff: cosim
+signoff: cosim layout
 	for config in $$(ls signoff/*.toml | grep -v limits); do $(SIGNOFF) run $$config || exit 1; done
+
+# the slice's layout, drawn by Magic in batch; Magic leaves EXTBlock off its
+# rppd resistors, so the GDS is mended before signoff reads it
+layout: $(LAYOUT)/locfa_slice.gds
+
+$(LAYOUT)/locfa_slice.gds: layout/slice.tcl layout/fix_gds.py
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/locfa_slice.magic.gds $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl > $(LAYOUT)/magic.log 2>&1 \
+		|| { tail -20 $(LAYOUT)/magic.log; exit 1; }
+	grep -q "^locfa_slice: width" $(LAYOUT)/magic.log || { grep -i error $(LAYOUT)/magic.log; exit 1; }
+	$(LAYOUT_PYTHON) layout/fix_gds.py $(LAYOUT)/locfa_slice.magic.gds $@
+
+# the plot of the slice in doc/
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot.py $(LAYOUT)/locfa_slice.gds doc/slice_layout.png
 
 # encoder library for d_cosim
 cosim: $(COSIM)/locfa_encoder_cosim.so $(COSIM)/locfa_encoder_cosim.inc
@@ -68,4 +89,4 @@ tb-reset:
 	$(VVP) -n $(TB_BUILD)/locfa_encoder_reset_tb.vvp
 
 clean:
-	rm -rf $(COSIM) $(TB_BUILD)
+	rm -rf $(COSIM) $(TB_BUILD) $(LAYOUT)

@@ -1,5 +1,4 @@
-# locfa_slice layout, drawn with the kit's device generators
-# run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/slice.tcl
+# locfa_slice, drawn with the kit's device generators (make layout)
 
 # device sizes
 # w is the total width and nf the number of drawn fingers, so w/nf is the
@@ -743,7 +742,7 @@ select top cell
 property FIXED_BBOX [list 0 0 $width $height]
 puts [format "locfa_slice: width %.3f um, height %.3f um" $width $height]
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
-gds write $out/locfa_slice.gds
+# written as it comes from Magic; layout/fix_gds.py adds what Magic leaves out
+file mkdir build/layout
+gds write build/layout/locfa_slice.magic.gds
 quit -noprompt

@@ -28,6 +28,7 @@ array set size {
     pd_foot_w 12    pd_foot_nf 2
     pd_bias_w 4     pd_cc_w 2.4
     pd_clamp_w 0.5  pd_cc_clamp_w 0.2
+    pd_l 0.13       logic_l 0.13
     cc_in_w 0.45    cc_tail_w 2.75  cc_tail_l 0.35
     cc_load_w 0.4   cc_sink_ref_w 0.3
     cc_up_w 1       cc_sink_w 0.75
@@ -313,7 +314,7 @@ res xrbias rppd $size(rbias_w) $size(rbias_l) 1.2 [expr {5.0 + $size(rbias_l) / 
 res xrpre_bias rppd $size(pre_bias_w) $size(pre_bias_l) 2.6 [expr {5.0 + $size(pre_bias_l) / 2.0}]
 set x 4.6
 foreach {name w l} [list xbias_cas $size(bias_w) $size(bias_l) xbias_ref $size(bias_w) $size(bias_l) \
-        xpd_bias_foot $size(pd_bias_w) 0.13 xpd_ib $size(pd_clamp_w) 0.13 xpd_nbias $size(pd_clamp_w) 0.13] {
+        xpd_bias_foot $size(pd_bias_w) $size(pd_l) xpd_ib $size(pd_clamp_w) $size(pd_l) xpd_nbias $size(pd_clamp_w) $size(pd_l)] {
     mos $name nmos $w $l 1 $x [expr {$bias_row + $w / 2.0}]
     set x [expr {$x + 1.6}]
 }
@@ -376,10 +377,9 @@ proc pre_finger_y {k} {
     global pre_y pre_pitch pre_count
     return [expr {$pre_y - ($k + 0.5 - $pre_count / 2.0) * $pre_pitch}]
 }
-set row_net {}
+set row_net {pre_tail pre_tail}
 set finger_net {dummy}
 for {set u 0} {$u < $pre_units} {incr u} {
-    if {$u == 0} {lappend row_net pre_tail pre_tail} else {}
     lappend row_net pre_n pre_tail pre_p pre_tail pre_p pre_tail pre_n pre_tail
     lappend finger_net a a b b b b a a
 }
@@ -408,7 +408,6 @@ stub [lindex $strap(pre_p) 0] $y2 -3 pre_p ""
 # gates: A from the left pads, B from the right pads, each on a metal2 strap
 set gate_a [expr {$pre_x - $reach_x - 0.23}]
 set gate_b [expr {$pre_x + $reach_x + 0.23}]
-set first_y 0
 for {set k 0} {$k < $pre_count} {incr k} {
     set y [pre_finger_y $k]
     # unused pads are extended too, to the minimum metal1 area
@@ -454,8 +453,8 @@ for {set k 0} {$k <= $size(pre_tail_nf)} {incr k} {
 set x [expr {[col xpre_tail $size(pre_tail_nf)] + 0.5}]
 gate xpre_tail $x 8 pre_bias
 set finger [expr {double($size(pd_pre_w)) / $size(pd_pre_nf)}]
-set x [expr {$x + 0.5 + $size(pd_pre_nf) / 2.0 * 0.51}]
-mos xpd_pre_foot nmos $size(pd_pre_w) 0.13 $size(pd_pre_nf) $x [expr {$bottom_row + $finger / 2.0}]
+set x [expr {$x + 0.5 + $size(pd_pre_nf) / 2.0 * ($size(pd_l) + 0.38)}]
+mos xpd_pre_foot nmos $size(pd_pre_w) $size(pd_l) $size(pd_pre_nf) $x [expr {$bottom_row + $finger / 2.0}]
 for {set k 0} {$k <= $size(pd_pre_nf)} {incr k} {
     if {$k % 2 == 0} {sd xpd_pre_foot $k 5 pre_foot} else {rail xpd_pre_foot $k}
 }
@@ -536,8 +535,8 @@ proc stage_tail {stage x} {
     set x [expr {[col x${stage}_tail $size(tail_nf)] + 0.5}]
     gate x${stage}_tail $x 1 nbias
     set finger [expr {double($size(pd_foot_w)) / $size(pd_foot_nf)}]
-    set x [expr {$x + 0.5 + $size(pd_foot_nf) / 2.0 * 0.51}]
-    mos xpd_${stage}_foot nmos $size(pd_foot_w) 0.13 $size(pd_foot_nf) $x [expr {$bottom_row + $finger / 2.0}]
+    set x [expr {$x + 0.5 + $size(pd_foot_nf) / 2.0 * ($size(pd_l) + 0.38)}]
+    mos xpd_${stage}_foot nmos $size(pd_foot_w) $size(pd_l) $size(pd_foot_nf) $x [expr {$bottom_row + $finger / 2.0}]
     for {set k 0} {$k <= $size(pd_foot_nf)} {incr k} {
         if {$k % 2 == 0} {sd xpd_${stage}_foot $k 5 ${stage}_foot} else {rail xpd_${stage}_foot $k}
     }
@@ -635,40 +634,40 @@ stage_loads l3 [expr {$x - 4.0}] {-2 l3_n} {-4 l3_p}
 # cml to cmos and hold latch: an NMOS row and a PMOS row, each device with
 # its own pair of stubs, the PMOS slots between the NMOS ones
 set x [expr {$x + 1.8}]
-island xcc_in $size(cc_in_w) 0.13 $x
+island xcc_in $size(cc_in_w) $size(logic_l) $x
 island_wire xcc_in {-4 l3_p} {10 cc_p} {5 cc_tail} {11 cc_n} {-2 l3_n}
 set logic_x [expr {$x + 2.2}]
 
 # name type w l drain source gate, each a {track net} or avss/avdd
 set lower [list \
     xcc_tail $size(cc_tail_w) $size(cc_tail_l) {5 cc_tail} {6 cc_foot} {1 nbias} \
-    xpd_cc_foot $size(pd_cc_w) 0.13 {6 cc_foot} avss {0 pdb} \
-    xcc_sink_ref $size(cc_sink_ref_w) 0.13 {7 cc_mirror} avss {7 cc_mirror} \
-    xpd_cc_mirror $size(pd_cc_clamp_w) 0.13 {7 cc_mirror} avss {2 pd} \
-    xcc_sink $size(cc_sink_w) 0.13 {8 cc_out} avss {7 cc_mirror} \
-    xcc_inv_n $size(cc_inv_n_w) 0.13 {13 dec} avss {8 cc_out} \
-    xhl_pass_n $size(hl_pass_n_w) 0.13 {13 dec} {14 held} {3 ck} \
-    xhl_keep_n $size(hl_keep_n_w) 0.13 {16 keep} {14 held} {4 ckb} \
-    xhl_inv_n $size(hl_inv_n_w) 0.13 {15 held_n} avss {14 held} \
-    xhl_fb_n $size(hl_fb_n_w) 0.13 {16 keep} avss {15 held_n} \
-    xhl_nor_n1 $size(hl_nor_n1_w) 0.13 {17 t} avss {15 held_n} \
-    xhl_nor_n2 $size(hl_nor_n2_w) 0.13 {17 t} avss {2 pd} \
+    xpd_cc_foot $size(pd_cc_w) $size(logic_l) {6 cc_foot} avss {0 pdb} \
+    xcc_sink_ref $size(cc_sink_ref_w) $size(logic_l) {7 cc_mirror} avss {7 cc_mirror} \
+    xpd_cc_mirror $size(pd_cc_clamp_w) $size(logic_l) {7 cc_mirror} avss {2 pd} \
+    xcc_sink $size(cc_sink_w) $size(logic_l) {8 cc_out} avss {7 cc_mirror} \
+    xcc_inv_n $size(cc_inv_n_w) $size(logic_l) {13 dec} avss {8 cc_out} \
+    xhl_pass_n $size(hl_pass_n_w) $size(logic_l) {13 dec} {14 held} {3 ck} \
+    xhl_keep_n $size(hl_keep_n_w) $size(logic_l) {16 keep} {14 held} {4 ckb} \
+    xhl_inv_n $size(hl_inv_n_w) $size(logic_l) {15 held_n} avss {14 held} \
+    xhl_fb_n $size(hl_fb_n_w) $size(logic_l) {16 keep} avss {15 held_n} \
+    xhl_nor_n1 $size(hl_nor_n1_w) $size(logic_l) {17 t} avss {15 held_n} \
+    xhl_nor_n2 $size(hl_nor_n2_w) $size(logic_l) {17 t} avss {2 pd} \
 ]
 set upper [list \
-    xcc_load_p $size(cc_load_w) 0.13 {10 cc_p} avdd {10 cc_p} \
-    xcc_load_n $size(cc_load_w) 0.13 {11 cc_n} avdd {11 cc_n} \
-    xcc_copy $size(cc_load_w) 0.13 {7 cc_mirror} avdd {10 cc_p} \
-    xpd_cc_p $size(pd_cc_clamp_w) 0.13 {10 cc_p} avdd {0 pdb} \
-    xpd_cc_n $size(pd_cc_clamp_w) 0.13 {11 cc_n} avdd {0 pdb} \
-    xcc_up $size(cc_up_w) 0.13 {8 cc_out} avdd {11 cc_n} \
-    xpd_cc_out $size(pd_cc_clamp_w) 0.13 {8 cc_out} avdd {0 pdb} \
-    xcc_inv_p $size(cc_inv_p_w) 0.13 {13 dec} avdd {8 cc_out} \
-    xhl_pass_p $size(hl_pass_p_w) 0.13 {13 dec} {14 held} {4 ckb} \
-    xhl_keep_p $size(hl_keep_p_w) 0.13 {16 keep} {14 held} {3 ck} \
-    xhl_inv_p $size(hl_inv_p_w) 0.13 {15 held_n} avdd {14 held} \
-    xhl_fb_p $size(hl_fb_p_w) 0.13 {16 keep} avdd {15 held_n} \
-    xhl_nor_p1 $size(hl_nor_p_w) 0.13 {18 t_stack} avdd {2 pd} \
-    xhl_nor_p2 $size(hl_nor_p_w) 0.13 {17 t} {18 t_stack} {15 held_n} \
+    xcc_load_p $size(cc_load_w) $size(logic_l) {10 cc_p} avdd {10 cc_p} \
+    xcc_load_n $size(cc_load_w) $size(logic_l) {11 cc_n} avdd {11 cc_n} \
+    xcc_copy $size(cc_load_w) $size(logic_l) {7 cc_mirror} avdd {10 cc_p} \
+    xpd_cc_p $size(pd_cc_clamp_w) $size(logic_l) {10 cc_p} avdd {0 pdb} \
+    xpd_cc_n $size(pd_cc_clamp_w) $size(logic_l) {11 cc_n} avdd {0 pdb} \
+    xcc_up $size(cc_up_w) $size(logic_l) {8 cc_out} avdd {11 cc_n} \
+    xpd_cc_out $size(pd_cc_clamp_w) $size(logic_l) {8 cc_out} avdd {0 pdb} \
+    xcc_inv_p $size(cc_inv_p_w) $size(logic_l) {13 dec} avdd {8 cc_out} \
+    xhl_pass_p $size(hl_pass_p_w) $size(logic_l) {13 dec} {14 held} {4 ckb} \
+    xhl_keep_p $size(hl_keep_p_w) $size(logic_l) {16 keep} {14 held} {3 ck} \
+    xhl_inv_p $size(hl_inv_p_w) $size(logic_l) {15 held_n} avdd {14 held} \
+    xhl_fb_p $size(hl_fb_p_w) $size(logic_l) {16 keep} avdd {15 held_n} \
+    xhl_nor_p1 $size(hl_nor_p_w) $size(logic_l) {18 t_stack} avdd {2 pd} \
+    xhl_nor_p2 $size(hl_nor_p_w) $size(logic_l) {17 t} {18 t_stack} {15 held_n} \
 ]
 proc logic {name type w l x drain source gate} {
     global bottom_row top_row

@@ -14,7 +14,7 @@ t[16:0], ckd --> encoder (SystemVerilog, DVDD) --> CODE[3:0], UNR, OVR, DATA_VAL
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone, at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). That run ends in SIGNOFF OPEN: every row it measures is met, and the rows of the model, logic and flow benches, which are not built yet, stand in signoff/pending.
+Every figure below is from the schematic with its estimated wire loads, made by `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone, at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). That run ends in SIGNOFF OPEN: every row it measures is met, and the rows of the model, logic and flow benches, which are not built yet, stand in signoff/pending.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -51,18 +51,35 @@ Block benches, schematic, run as plain ngspice decks with the kit's corner model
 
 Three plan budgets are missed in the block benches and do not reach a row of the specification: the CML-to-CMOS delay at ss_cold (203 ps against 200 ps), and the preamp gain at ss_cold and ff_hot with a fixed reference current. The constant-gm bias moves ib by -28% and +38% from tt at those corners, which the gain figures above do not include.
 
+## Slice layout
+
+The comparator slice is drawn by layout/slice.tcl from the kit's Magic device generators. It measures 155.08 um by 30 um, and slices abut at a pitch of 30 um: each slice carries its two ladder half-segments at its lower and upper edges (lad_lo and lad_hi on metal2), and vin, ck, ckb, pd, pdb, avdd and avss cross it on metal4. The preamp pair is drawn common-centroid (AABBBBAA) between two dummy fingers, and the first latch's track and cross pairs as mirrored islands (ABBA) between dummy gate stripes.
+
+![slice layout](doc/slice_layout.png)
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| wrong decisions, 2 mV either side of the tap, six cycles | 0 | 0 | 0 |
+| wrong decisions, 0.5 mV either side of the tap | 0 | 0 | 0 |
+| first-latch regeneration time constant, extracted | 105 ps | 96 ps | 125 ps |
+| same, schematic | 63 ps | 57 ps | 75 ps |
+
+These figures come from benches/slice_decision.sp, the slice alone with a 40 uA bias source and the clock through 50 ohm, run by `signoff run signoff/slice.toml` (2 mV row) and `signoff sim signoff/slice.toml decision --corner C` with `--at small=0.5m` or `--schematic`. The extracted slice holds 114 devices (90 transistors, 24 resistor segments) against 75 in the schematic. The regeneration time constant misses the plan's 100 ps at tt and 110 ps at ff_hot once the wiring is extracted, and the converter benches still simulate the schematic slice.
+
 ## Run time
 
 The core, about 1,450 devices with the encoder in d_cosim, takes 4.8 s per clock cycle at tt on one thread (47.6 s for the 10-cycle `cycles` bench, `signoff sim signoff/locfa.toml cycles --corner tt`). A 152-cycle ramp takes 12 minutes alone. The longest run is the ripple bench, whose three ramps run as three single-thread processes side by side, about 40 minutes while the other benches share the machine. The whole `signoff run` took 43 minutes on 8 cores (337 CPU-minutes). That `.ci/run` on a clean clone, with the tests and the encoder build, took 46 minutes.
 
 ## Using it
 
-The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
+The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, a Python with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
 | `make ramp` | installs the Python packages, builds the encoder library, runs the ramp at tt, prints each judged code against VIN and writes `doc/ramp_tt.png` |
 | `make test` | installs the Python packages, builds the encoder library, runs the logic benches and the tests of the measurement code |
+| `make layout` | draws the slice with Magic in batch and writes build/layout/locfa_slice.gds |
+| `make layout-png` | writes the slice plot `doc/slice_layout.png` |
 | `make signoff` | runs `signoff run` on every configuration in signoff/, as CI does |
 
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending, which lists every row, block and fault that is not met or not built yet, each with its reason.
@@ -73,6 +90,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, th
 |---|---|
 | ip/ | SPICE subcircuits: locfa_slice, locfa_bias, locfa_clock, locfa_pd and the analog top locfa_core |
 | rtl/ | the encoder and its d_cosim wrapper |
+| layout/ | the slice's Magic script, the GDS fix for Magic's rppd and the plot script |
 | benches/ | ngspice decks, one for each row, and the block benches |
 | tb/ | the encoder's self-checking bench and its reset test |
 | locfa/ | measurement code: ramp analysis, threshold extraction, ripple parity, offset and wake-up reading |

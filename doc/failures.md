@@ -56,3 +56,38 @@ The ripple bench starts its three ramps as three single-thread ngspice processes
 The first whole run missed the ripple row at every corner and seed, 6.4 to 7.2 mV. The clean ramp alone, with no ripple, gave even and odd thresholds up to 5 mV apart, so most of that figure was the estimator's own error.
 The first latch was read 100 ps into regeneration, where the offsets of its cross-coupled pair and of the later stages have not yet acted. In 4 of the 34 parity brackets of a clean ramp the latch output did not change sign across the bracket, and the estimate fell back to the bracket's middle, up to 2.8 mV off.
 The latch is now read 250 ps into regeneration (2.5 time constants at the slowest corner), where the outputs at a bracket are at most 0.27 V, still inside the 0.48 V swing. Re-read from the same records, the clean parity difference fell to 0.4 to 2.9 mV and one bracket in 34 fell back. The shift then reads 3.9 to 5.9 mV, which is inside the limit by less than the estimator's own error, so the row is marginal until the estimator is calibrated against a DC bisection of the same comparator.
+
+## Slice resistors missing from the layout netlist
+
+The first LVS of the drawn slice found no rppd at all. Magic writes its rppd resistors without EXTBlock (111/0), and without that layer the kit does not recognise the resistor.
+`make layout` now passes Magic's GDS through layout/fix_gds.py, which adds EXTBlock over each rppd's pSD area, 0.18 um beyond the poly.
+
+## Gate and source shorted on a generated transistor
+
+A trial device drawn with gate contacts at both ends had its source columns run down to the ground rail across the lower gate strap, which shorted gate and source.
+Every transistor in the slice now has its gate contacts on one side only, and its sources leave on the other.
+
+## Generated pads below the minimum metal area
+
+The first DRC of the slice failed M1.d and M2.d on pads the generators draw but the slice does not use: the far gate pads of the preamp pair's fingers and the metal2 pads on resistor heads that connect through metal1.
+The script extends every such pad to the minimum area.
+
+## Notches between vias on one stub
+
+Where a stub's via1 and via2 pads sat less than 0.21 um apart on a narrower wire, the notch between them failed M2.b.
+Stubs are now as wide as the via pads and at least 0.6 um long.
+
+## Slice area reported as 1.9e8 um2
+
+The abutment box was given to Magic in internal units, but Magic reads the FIXED_BBOX property in the units set by the kit's startup file (microns), so the box came out 200 times too large.
+The script now gives the box in microns.
+
+## First-latch regeneration slowed by the layout
+
+The first extracted slice regenerated with a time constant of 290 ps at tt, against 63 ps for the schematic in the same bench. The latch outputs ran on the channel tracks above the devices, so every drain and gate stub of the first latch was 10 to 13 um of metal2 beside other stubs, which put 32 fF on each output, 3.2 fF of it between l1_n and l1_p.
+The latch outputs and the preamp outputs now run on four low tracks just above the devices, and the loads drop to them on metal4. Each output carries 14 fF of wiring and the time constant reads 105, 96 and 125 ps at tt, ss_cold and ff_hot (benches/slice_decision.sp, extracted), still about 1.7 times the schematic's 63, 57 and 75 ps.
+
+## Regeneration measured from before the edge
+
+With 3 mV at the input, the first latch was already more than 20 mV apart when its regeneration began at ss_cold, so the time to grow from 20 mV to 80 mV was taken from a later cycle and came out negative.
+The decision bench now applies 0.3 mV for the edge on which the time constant is measured.

@@ -39,7 +39,7 @@ signoff: cosim layout
 
 # the slice's layout, drawn by Magic in batch; Magic leaves EXTBlock off its
 # rppd resistors, so the GDS is mended before signoff reads it
-layout: $(LAYOUT)/locfa_slice.gds
+layout: $(LAYOUT)/locfa_slice.gds $(LAYOUT)/locfa_slice_stack.gds
 
 $(LAYOUT)/locfa_slice.gds: layout/slice.tcl layout/fix_gds.py
 	mkdir -p $(LAYOUT)
@@ -48,6 +48,10 @@ $(LAYOUT)/locfa_slice.gds: layout/slice.tcl layout/fix_gds.py
 		|| { tail -20 $(LAYOUT)/magic.log; exit 1; }
 	grep -q "^locfa_slice: width" $(LAYOUT)/magic.log || { grep -i error $(LAYOUT)/magic.log; exit 1; }
 	$(LAYOUT_PYTHON) layout/fix_gds.py $(LAYOUT)/locfa_slice.magic.gds $@
+
+# three slices on top of each other, for the checks across their edges
+$(LAYOUT)/locfa_slice_stack.gds: $(LAYOUT)/locfa_slice.gds layout/stack.py
+	$(LAYOUT_PYTHON) layout/stack.py $< $@
 
 # the plot of the slice in doc/
 layout-png: layout

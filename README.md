@@ -53,7 +53,7 @@ Three plan budgets are missed in the block benches and do not reach a row of the
 
 ## Slice layout
 
-The comparator slice is drawn by layout/slice.tcl from the kit's Magic device generators. It measures 155.08 um by 30 um, and slices abut at a pitch of 30 um: each slice carries its two ladder half-segments at its lower and upper edges (lad_lo and lad_hi on metal2), and vin, ck, ckb, pd, pdb, avdd and avss cross it on metal4. The preamp pair is drawn common-centroid (AABBBBAA) between two dummy fingers, and the first latch's track and cross pairs as mirrored islands (ABBA) between dummy gate stripes.
+The comparator slice is drawn by layout/slice.tcl from the kit's Magic device generators. It measures 155.08 um by 30 um, and slices abut at a pitch of 30 um: each slice carries its two ladder half-segments at its lower and upper edges (lad_lo and lad_hi on metal2), and vin, ck, ckb, pd, pdb, avdd and avss cross it on metal4. The preamp pair is drawn common-centroid (AABBBBAA) between two dummy fingers, and the first latch's track and cross pairs as mirrored islands (ABBA) between dummy gate stripes. signoff/slice.toml checks the slice and a stack of three abutted slices (layout/stack.py) for DRC and LVS.
 
 ![slice layout](doc/slice_layout.png)
 
@@ -90,7 +90,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Ma
 |---|---|
 | ip/ | SPICE subcircuits: locfa_slice, locfa_bias, locfa_clock, locfa_pd and the analog top locfa_core |
 | rtl/ | the encoder and its d_cosim wrapper |
-| layout/ | the slice's Magic script, the GDS fix for Magic's rppd and the plot script |
+| layout/ | the slice's Magic script, the GDS fix for Magic's rppd, the three-slice stack with its schematic, and the plot script |
 | benches/ | ngspice decks, one for each row, and the block benches |
 | tb/ | the encoder's self-checking bench and its reset test |
 | locfa/ | measurement code: ramp analysis, threshold extraction, ripple parity, offset and wake-up reading |

@@ -4,6 +4,13 @@
 # w is the total width and nf the number of drawn fingers, so w/nf is the
 # finger width. The extracted netlist simulates every drawn finger as a
 # device, so fingers are as few as the row height allows.
+# The sizes are the schematic's. The layout's own choices are:
+#   lad_n         half-segments in parallel at each slice edge
+#   pre_nf        fingers per input device, a multiple of four (AABBBBAA)
+#   pre_load_seg  rsil segments in series per load, 23.6 um to fill the height
+#   tail_nf       6 um fingers, the bias reference's own finger
+#   *_nf of the power-down feet and the preamp tail: fingers of at most
+#                 6 um, the height of the bottom row
 array set size {
     lad_w 10     lad_l 1.66   lad_n 1
     pre_w 64     pre_l 0.25   pre_nf 4
@@ -272,8 +279,8 @@ box 0 0 0 0
 
 # left column: ladder half-segments at the slice edges, bias leg between
 set ladder_pitch [expr {$size(lad_w) + 1.0}]
-set left [expr {max(13.0, $size(lad_n) * $ladder_pitch + 1.0)}]
-set ladder_x [expr {($left - 0.6) / 2.0 + 0.2}]
+set left [expr {max(13.0, $size(lad_n) * $ladder_pitch + 2.0)}]
+set ladder_x [expr {$left - 1.6 - ($size(lad_n) * $ladder_pitch - 1.0) / 2.0}]
 set head_lo [expr {0.81 + $size(lad_l) / 2.0}]
 set head_hi [expr {$height - $head_lo}]
 set tap_x [expr {$ladder_x + ($size(lad_n) * $ladder_pitch - 1.0) / 2.0 - 0.5}]
@@ -387,8 +394,8 @@ lappend row_net pre_tail
 lappend finger_net dummy
 set half [expr {$pre_finger / 2.0}]
 set reach_x [expr {$half + 0.22}]
-array set strap [list pre_tail [list [expr {$pre_x - $half + 1.5}] $pre_x [expr {$pre_x + $half - 1.5}]] \
-    pre_n [list [expr {$pre_x - 3.0}]] pre_p [list [expr {$pre_x + 3.0}]]]
+array set strap [list pre_tail [list [expr {$pre_x - $half + 0.8}] $pre_x [expr {$pre_x + $half - 0.8}]] \
+    pre_n [list [expr {$pre_x - 0.4 * $half}]] pre_p [list [expr {$pre_x + 0.4 * $half}]]]
 set y1 [expr {[pre_row [expr {$pre_count}]] - 0.2}]
 set y2 [expr {[pre_row 0] + 0.2}]
 foreach net {pre_tail pre_n pre_p} {

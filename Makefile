@@ -39,7 +39,7 @@ signoff: cosim layout
 
 # the slice's layout, drawn by Magic in batch; Magic leaves EXTBlock off its
 # rppd resistors, so the GDS is mended before signoff reads it
-layout: $(LAYOUT)/locfa_slice.gds $(LAYOUT)/locfa_slice_stack.gds
+layout: $(LAYOUT)/locfa_slice.gds $(LAYOUT)/locfa_slice_stack.gds $(LAYOUT)/locfa_slice.sim.spice
 
 $(LAYOUT)/locfa_slice.gds: layout/slice.tcl layout/fix_gds.py
 	mkdir -p $(LAYOUT)
@@ -52,6 +52,12 @@ $(LAYOUT)/locfa_slice.gds: layout/slice.tcl layout/fix_gds.py
 # three slices on top of each other, for the checks across their edges
 $(LAYOUT)/locfa_slice_stack.gds: $(LAYOUT)/locfa_slice.gds layout/stack.py
 	$(LAYOUT_PYTHON) layout/stack.py $< $@
+
+# the netlist that the converter benches simulate: Magic's extraction with its
+# fingers joined and couplings under 0.1 fF dropped
+$(LAYOUT)/locfa_slice.sim.spice: $(LAYOUT)/locfa_slice.gds layout/reduce.py ip/locfa_slice.sp
+	$(SIGNOFF) extract signoff/slice.toml locfa_slice
+	$(PYTHON) layout/reduce.py build/extracted/locfa_slice.spice $@
 
 # the plot of the slice in doc/
 layout-png: layout

@@ -1,0 +1,141 @@
+"""The slice netlist that the converter benches simulate, reduced from Magic's extraction.
+
+Magic writes every drawn finger as a transistor of its own, which made the whole
+converter 70% slower than its schematic. Fingers that share gate, bulk, length and
+both diffusion nets are joined into one multi-finger device with the summed width
+and junctions, and coupling capacitors below a threshold are dropped, as Magic's own
+cthresh does. Every other element is kept as extracted.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RAILS = ("avdd", "avss")
+COUPLING_THRESHOLD = 0.1e-15
+
+
+class NetlistError(ValueError):
+    """An extracted netlist that can't be read."""
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[afpnum]?)", text.lower())
+    if not match:
+        raise NetlistError(f"unreadable value {text!r}")
+    scale = 1e6 if match.group(2) == "meg" else SCALE[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def parameters(tokens):
+    result = {}
+    for token in tokens:
+        if "=" not in token:
+            raise NetlistError(f"unreadable parameter {token!r}")
+        name, text = token.split("=", 1)
+        result[name.lower()] = text
+    return result
+
+
+def merge_fingers(devices):
+    """Join parallel fingers; devices are (name, d, g, s, b, model, parameters) in file order."""
+    groups = {}
+    order = []
+    for name, drain, gate, source, bulk, model, params in devices:
+        first, second = sorted((drain, source))
+        key = (model, gate, bulk, params["l"], first, second)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((name, drain, source, params))
+
+    merged = []
+    for key in order:
+        model, gate, bulk, length, first, second = key
+        fingers = groups[key]
+        width = sum(value(params["w"]) for _, _, _, params in fingers)
+        count = sum(int(params.get("ng", "1")) for _, _, _, params in fingers)
+        area = {first: 0.0, second: 0.0}
+        perimeter = {first: 0.0, second: 0.0}
+        for _, drain, source, params in fingers:
+            area[drain] += value(params["ad"])
+            perimeter[drain] += value(params["pd"])
+            area[source] += value(params["as"])
+            perimeter[source] += value(params["ps"])
+        if first == second:
+            drain_area, drain_perimeter = area[first] / 2, perimeter[first] / 2
+            source_area, source_perimeter = drain_area, drain_perimeter
+        else:
+            drain_area, drain_perimeter = area[first], perimeter[first]
+            source_area, source_perimeter = area[second], perimeter[second]
+        merged.append((fingers[0][0], first, gate, second, bulk, model,
+                       f"w={width:.6g} l={length} ng={count} ad={drain_area:.6g} pd={drain_perimeter:.6g} "
+                       f"as={source_area:.6g} ps={source_perimeter:.6g} pre_layout=0"))
+    return merged
+
+
+def reduce(text, threshold=COUPLING_THRESHOLD):
+    """Reduced netlist text and a summary (devices before and after, capacitance kept)."""
+    lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise NetlistError("continuation lines are not expected in Magic's extraction")
+    if sum(line.lower().startswith(".subckt") for line in lines) != 1:
+        raise NetlistError("expected exactly one .subckt")
+    if not any(line.lower().startswith(".ends") for line in lines):
+        raise NetlistError("no .ends: the netlist is cut off")
+
+    devices = []
+    body = []
+    total = kept = 0.0
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0][0] in "Xx" and len(tokens) > 5 and tokens[5] in MOS_MODELS:
+            devices.append((tokens[0], *tokens[1:6], parameters(tokens[6:])))
+            body.append(None)
+            continue
+        if tokens and tokens[0][0] in "Cc":
+            if len(tokens) != 4:
+                raise NetlistError(f"unreadable capacitor {line!r}")
+            capacitance = value(tokens[3])
+            total += capacitance
+            to_rail = tokens[1] in RAILS or tokens[2] in RAILS
+            if capacitance < threshold and not to_rail:
+                continue
+            kept += capacitance
+        body.append(line)
+
+    if not devices:
+        raise NetlistError("no transistors found")
+    merged = merge_fingers(devices)
+
+    # the joined devices take the place of the first transistor line
+    first = body.index(None)
+    written = [line for line in body[:first]] + [" ".join(device) for device in merged]
+    written += [line for line in body[first:] if line is not None]
+    summary = {"transistors_before": len(devices), "transistors_after": len(merged),
+               "capacitance_ff": 1e15 * total, "kept_ff": 1e15 * kept}
+    return "\n".join(written) + "\n", summary
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Reduce Magic's extraction of the slice for simulation.")
+    parser.add_argument("source", help="netlist written by signoff extract")
+    parser.add_argument("target")
+    parser.add_argument("--threshold", type=float, default=COUPLING_THRESHOLD, help="coupling capacitors below this are dropped (F)")
+    arguments = parser.parse_args(argv)
+    try:
+        text, summary = reduce(Path(arguments.source).read_text(), arguments.threshold)
+    except (NetlistError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    Path(arguments.target).write_text(f"* reduced by layout/reduce.py from {arguments.source}\n" + text)
+    print(f"{arguments.target}: {summary['transistors_before']} transistors joined into {summary['transistors_after']}, "
+          f"{summary['kept_ff']:.1f} of {summary['capacitance_ff']:.1f} fF kept")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,7 +16,7 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT    := build/layout
 RAMP_RUN  := build/signoff/locfa.sim.ramp/spec/ramp/tt
 
-.PHONY: all deps cosim tb tb-encoder tb-reset test ramp signoff layout layout-png clean
+.PHONY: all deps cosim tb tb-encoder tb-reset test ramp signoff layout layout-gds layout-png clean
 
 all: cosim tb
 
@@ -39,7 +39,11 @@ signoff: cosim layout
 
 # the slice's layout, drawn by Magic in batch; Magic leaves EXTBlock off its
 # rppd resistors, so the GDS is mended before signoff reads it
-layout: $(LAYOUT)/locfa_slice.gds $(LAYOUT)/locfa_slice_stack.gds $(LAYOUT)/locfa_slice.sim.spice
+layout: layout-gds $(LAYOUT)/locfa_slice.sim.spice
+
+# the drawn slice and its stack alone, without the extraction, which refuses
+# a layout that fails LVS (the build of the slice's planted fault)
+layout-gds: $(LAYOUT)/locfa_slice.gds $(LAYOUT)/locfa_slice_stack.gds
 
 $(LAYOUT)/locfa_slice.gds: layout/slice.tcl layout/fix_gds.py
 	mkdir -p $(LAYOUT)

@@ -55,11 +55,14 @@ set avdd_rail {28.6 29.4}
 set bottom_row 2.6
 set top_row 27.6
 set track_base 10.2
-set low_base 5.2
+set low_base 4.7
 set track_pitch 0.6
 
-# tracks 0 and up form the channel between the rows; the latch outputs run
-# on tracks -1 to -4, low over the bottom row, to keep their stubs short
+# tracks 0 and up form the channel between the rows; the preamp and latch
+# outputs run on tracks -1 to -8, low over the bottom row, to keep their
+# stubs short
+# Track -1 passes over the gate contacts of the first latch's pairs, so
+# that their drain stubs are at most 1.3 um long.
 proc track {index} {
     global track_base low_base track_pitch
     if {$index < 0} {
@@ -191,6 +194,7 @@ proc mos {name type w l nf x y {flip 0} {options {}}} {
     set dev($name,gate) [expr {$y + $sign * $gy}]
     set local [expr {min($column, $gy - 0.44)}]
     set dev($name,via) [expr {$y + $sign * $local}]
+    set dev($name,high) [expr {$y + $sign * ($gy - 0.44)}]
     set dev($name,bottom) [expr {$y - $finger / 2.0}]
     set dev($name,top) [expr {$y + $finger / 2.0}]
     set dev($name,sign) $sign
@@ -239,14 +243,18 @@ proc gate {name x index net {fingers {}}} {
     stub $x $gy $index $net
 }
 
-# resistors, bodies vertical, centred at (x, y)
-proc res {name type w l x y} {
+# resistors, bodies vertical, centred at (x, y), or with the bottom head at
+# (x, y) when anchored at the bottom
+proc res {name type w l x y {anchor centre}} {
     global dev
     set cell [magic::gencell_makecell sg13g2::$type w $w l $l guard 0 bar 0]
     load $cell
     findlabel R1
     set head [lindex [box values] 1]
     load locfa_slice
+    if {$anchor eq "bottom"} {
+        set y [expr {$y + $head}]
+    }
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $name
     set dev($name,x) $x
@@ -409,8 +417,8 @@ for {set k 0} {$k <= $pre_count} {incr k} {
     }
 }
 stub $pre_x $y2 6 pre_tail ""
-stub [lindex $strap(pre_n) 0] $y2 -1 pre_n ""
-stub [lindex $strap(pre_p) 0] $y2 -3 pre_p ""
+stub [lindex $strap(pre_n) 0] $y2 -5 pre_n ""
+stub [lindex $strap(pre_p) 0] $y2 -1 pre_p ""
 
 # gates: A from the left pads, B from the right pads, each on a metal2 strap
 set gate_a [expr {$pre_x - $reach_x - 0.23}]
@@ -498,12 +506,12 @@ supply xrpre_[expr {2 * $segments - 1}]
 set last_n xrpre_[expr {$segments - 1}]
 set last_p xrpre_$segments
 set end [expr {$segments % 2 == 1 ? "bottom" : "top"}]
-head $last_n $end [expr {$dev($last_n,x) - 0.6}] -1 pre_n
-head $last_p $end [expr {$dev($last_p,x) + 0.6}] -3 pre_p
+head $last_n $end [expr {$dev($last_n,x) - 0.6}] -5 pre_n
+head $last_p $end [expr {$dev($last_p,x) + 0.6}] -1 pre_p
 set stage_x [expr {$dev(xrpre_[expr {2 * $segments - 1}],x) + 1.5}]
 
 # a latch stage: pairs, clock switches, tail and power-down switch on the
-# bottom row, loads on the top row
+# bottom row, loads standing above them
 # island NAME FINGER L X: two fingers sharing a source, gates brought out
 # on either side
 proc island {name finger l x} {
@@ -517,6 +525,44 @@ proc island_wire {name left drain_left source drain_right right} {
     sd $name 1 {*}$source
     sd $name 2 {*}$drain_right
     gate $name [expr {[col $name 2] + 0.5}] {*}$right 1
+}
+# an island of the first latch: drains taken from the top of their columns,
+# gates brought out REACH beside them, the source left to a strap
+proc pair_wire {name left drain_left drain_right right reach} {
+    global dev
+    gate $name [expr {[col $name 0] - $reach}] {*}$left 0
+    stub [col $name 0] $dev($name,high) {*}$drain_left
+    stub [col $name 2] $dev($name,high) {*}$drain_right
+    gate $name [expr {[col $name 2] + $reach}] {*}$right 1
+}
+# island origin that puts its first column at x
+proc island_at {l x} {
+    return [expr {$x + $l + 0.38}]
+}
+# straps below the bottom row join the pair sources to the clock switches,
+# so that no source wire passes a drain: strap1 on metal1 from the column
+# ends, strap2 on metal2 over the avss rail from vias at the column feet
+proc strap1 {y columns} {
+    global dev
+    set xs {}
+    foreach {name k} $columns {
+        set x [col $name $k]
+        rect metal1 [expr {$x - 0.08}] [expr {$y - 0.1}] [expr {$x + 0.08}] [expr {$dev($name,bottom) + 0.3}]
+        lappend xs $x
+    }
+    hwire metal1 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.08}] [expr {[tcl::mathfunc::max {*}$xs] + 0.08}] 0.2
+}
+proc strap2 {y columns} {
+    global dev
+    set xs {}
+    foreach {name k} $columns {
+        set x [col $name $k]
+        set foot [expr {$dev($name,bottom) + 0.25}]
+        via via1 $x $foot
+        vwire metal2 $x [expr {$y - 0.13}] [expr {$foot + 0.18}] 0.26
+        lappend xs $x
+    }
+    hwire metal2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] 0.26
 }
 # dummy gate stripes on field oxide at the ends of a matched row
 proc dummy_poly {name side} {
@@ -551,98 +597,127 @@ proc stage_tail {stage x} {
     gate xpd_${stage}_foot $x 0 pdb
     return $x
 }
-# loads hang from the avdd rail, their bottom heads down to the outputs
-proc stage_loads {stage x n p} {
-    global size top_row
-    set y [expr {$top_row + 0.2 - $size(load_l) / 2.0}]
-    res xr${stage}_n rppd $size(load_w) $size(load_l) $x $y
-    res xr${stage}_p rppd $size(load_w) $size(load_l) [expr {$x + 1.5}] $y
-    supply xr${stage}_n
-    supply xr${stage}_p
-    drop xr${stage}_n {*}$n
-    drop xr${stage}_p {*}$p
-}
-# a load's bottom head down to a low track on metal4, over the stubs below
-proc drop {name index net} {
-    global dev
-    set x $dev($name,x)
-    set y $dev($name,bottom)
-    set ty [track $index]
-    via via2 $x $y
-    via via3 $x $y
-    rect metal3 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
-    vwire metal4 $x $ty $y
-    via via3 $x $ty x
-    reach $index $net $x
+# loads stand low over their latch, the bottom heads at y just above the
+# output tracks, and hang from the avdd rail on metal1
+proc low_loads {stage xn xp y n p} {
+    global size
+    foreach {side x output} [list n $xn $n p $xp $p] {
+        set name xr${stage}_$side
+        res $name rppd $size(load_w) $size(load_l) $x $y bottom
+        supply $name
+        head $name bottom $x {*}$output
+    }
 }
 
-# l1: track and cross pairs each as two mirrored islands (ABBA) between
-# dummy stripes
+# l1: tail, power-down switch and clock switches ahead of the pairs, so that
+# the outputs run over the pairs alone on their way to l2
+set x [stage_tail l1 [expr {$stage_x + 0.8}]]
+set x [expr {$x + 1.3}]
+island xl1_clk $size(l1_clk_w) $size(l1_clk_l) [island_at $size(l1_clk_l) $x]
+gate xl1_clk [expr {[col xl1_clk 0] - 0.5}] 4 ckb 0
+sd xl1_clk 1 6 l1_tail
+gate xl1_clk [expr {[col xl1_clk 2] + 0.5}] 3 ck 1
+
+# track pair, ABBA, pre_n on the gate stub shared between the islands; pre_p
+# climbs from its lane to -7 on the first gate stub
+# Gate stubs stand REACH beside the drains, twice the stub pitch, which
+# halves their coupling to the outputs.
+set reach 0.8
 set w [expr {$size(l1_track_w) / 2.0}]; set l $size(l1_track_l)
-set x [expr {$stage_x + 1.2}]
-island xl1_track_a $w $l $x
-island_wire xl1_track_a {-3 pre_p} {-2 l1_n} {7 l1_track} {-4 l1_p} {-1 pre_n}
-set x [expr {$x + 2 * ($l + 0.38) + 1.64}]
-island xl1_track_b $w $l $x
-island_wire xl1_track_b {-1 pre_n} {-4 l1_p} {7 l1_track} {-2 l1_n} {-3 pre_p}
+set x [expr {[col xl1_clk 2] + 2.0 + $reach}]
+island xl1_track_a $w $l [island_at $l $x]
+set x [expr {[col xl1_track_a 2] + 2.0 * $reach}]
+island xl1_track_b $w $l [island_at $l $x]
+pair_wire xl1_track_a {-7 pre_p} {-1 l1_n} {-3 l1_p} {-5 pre_n} $reach
+pair_wire xl1_track_b {-5 pre_n} {-3 l1_p} {-1 l1_n} {-7 pre_p} $reach
+set pre_p_x [expr {[col xl1_track_a 0] - $reach}]
+via via2 $pre_p_x [track -1]
+reach -1 pre_p $pre_p_x
 dummy_poly xl1_track_a -1
 dummy_poly xl1_track_b 1
+
+# cross pair, ABBA, l1_n on the gate stub shared between the islands
 set w [expr {$size(l1_cross_w) / 2.0}]; set l $size(l1_cross_l)
-set x [expr {$x + 2 * ($l + 0.38) + 1.7}]
-island xl1_cross_a $w $l $x
-island_wire xl1_cross_a {-4 l1_p} {-2 l1_n} {8 l1_cross} {-4 l1_p} {-2 l1_n}
-set x [expr {$x + 2 * ($l + 0.38) + 1.64}]
-island xl1_cross_b $w $l $x
-island_wire xl1_cross_b {-2 l1_n} {-4 l1_p} {8 l1_cross} {-2 l1_n} {-4 l1_p}
+set x [expr {[col xl1_track_b 2] + 2.0 * $reach + 1.0}]
+island xl1_cross_a $w $l [island_at $l $x]
+set x [expr {[col xl1_cross_a 2] + 2.0 * $reach}]
+island xl1_cross_b $w $l [island_at $l $x]
+pair_wire xl1_cross_a {-3 l1_p} {-1 l1_n} {-3 l1_p} {-1 l1_n} $reach
+pair_wire xl1_cross_b {-1 l1_n} {-3 l1_p} {-1 l1_n} {-3 l1_p} $reach
 dummy_poly xl1_cross_a -1
 dummy_poly xl1_cross_b 1
-set x [expr {$x + 2 * ($l + 0.38) + 1.64}]
-island xl1_clk $size(l1_clk_w) $size(l1_clk_l) $x
-island_wire xl1_clk {4 ckb} {7 l1_track} {6 l1_tail} {8 l1_cross} {3 ck}
-set x [stage_tail l1 [expr {[col xl1_clk 2] + 1.15}]]
-stage_loads l1 [expr {$x - 4.0}] {-2 l1_n} {-4 l1_p}
+strap1 2.15 {xl1_clk 0 xl1_track_a 1 xl1_track_b 1}
+strap2 1.0 {xl1_clk 2 xl1_cross_a 1 xl1_cross_b 1}
 
-# l2, with its neutralising devices between the track and cross pairs
-set x [expr {$x + 1.8}]
-island xl2_track $size(l2_track_w) $size(l2_track_l) $x
-island_wire xl2_track {-4 l1_p} {-1 l2_n} {7 l2_track} {-3 l2_p} {-2 l1_n}
-set x [expr {$x + 2.0}]
-mos xl2_neut_n nmos $size(l2_neut_w) $size(l2_neut_l) 1 $x [expr {$bottom_row + $size(l2_neut_w) / 2.0}]
-sd xl2_neut_n 0 -3 l2_p
-sd xl2_neut_n 1 -3 l2_p
-gate xl2_neut_n [expr {[col xl2_neut_n 1] + 0.5}] -4 l1_p
-set x [expr {$x + 1.8}]
-mos xl2_neut_p nmos $size(l2_neut_w) $size(l2_neut_l) 1 $x [expr {$bottom_row + $size(l2_neut_w) / 2.0}]
-sd xl2_neut_p 0 -1 l2_n
-sd xl2_neut_p 1 -1 l2_n
-gate xl2_neut_p [expr {[col xl2_neut_p 1] + 0.5}] -2 l1_n
-set x [expr {$x + 2.3}]
-island xl2_cross $size(l2_cross_w) $size(l2_cross_l) $x
-island_wire xl2_cross {-3 l2_p} {-1 l2_n} {8 l2_cross} {-3 l2_p} {-1 l2_n}
-set x [expr {$x + 2.7}]
-island xl2_clk $size(l2_clk_w) $size(l2_clk_l) $x
-island_wire xl2_clk {3 ck} {7 l2_track} {6 l2_tail} {8 l2_cross} {4 ckb}
+low_loads l1 [col xl1_cross_a 1] [col xl1_cross_b 1] [track -5] {-1 l1_n} {-3 l1_p}
+
+# l2, with its neutralising devices after the track pair; its left gate
+# shares the last l1_p stub of the cross pair
+# Under the l1 tracks the l2 outputs leave their drains downwards and run
+# below the row to the cross pair, so that no l2 wire crosses an l1 one.
+set x [expr {[col xl1_cross_b 2] + 2.0 * $reach}]
+island xl2_track $size(l2_track_w) $size(l2_track_l) [island_at $size(l2_track_l) $x]
+gate xl2_track [expr {[col xl2_track 0] - $reach}] -3 l1_p 0
+sd xl2_track 1 7 l2_track
+gate xl2_track [expr {[col xl2_track 2] + $reach}] -1 l1_n 1
+set x [expr {[col xl2_track 2] + 2.0 * $reach}]
+mos xl2_neut_p nmos $size(l2_neut_w) $size(l2_neut_l) 1 [expr {$x + 0.255}] [expr {$bottom_row + $size(l2_neut_w) / 2.0}]
+gate xl2_neut_p [expr {[col xl2_neut_p 0] - $reach}] -1 l1_n
+set x [expr {[col xl2_neut_p 1] + 1.3}]
+mos xl2_neut_n nmos $size(l2_neut_w) $size(l2_neut_l) 1 [expr {$x + 0.255}] [expr {$bottom_row + $size(l2_neut_w) / 2.0}]
+gate xl2_neut_n [expr {[col xl2_neut_n 1] + $reach}] -3 l1_p
+set x [expr {[col xl2_neut_n 1] + 2.0 * $reach + 0.5}]
+island xl2_cross $size(l2_cross_w) $size(l2_cross_l) [island_at $size(l2_cross_l) $x]
+gate xl2_cross [expr {[col xl2_cross 0] - $reach}] -5 l2_p 0
+sd xl2_cross 0 -7 l2_n
+sd xl2_cross 2 -5 l2_p
+gate xl2_cross [expr {[col xl2_cross 2] + $reach}] -7 l2_n 1
+strap1 2.15 {xl2_track 0 xl2_neut_p 0 xl2_neut_p 1 xl2_cross 0}
+strap2 1.0 {xl2_track 2 xl2_neut_n 0 xl2_neut_n 1 xl2_cross 2}
+
+# l2 clock switches, tail and power-down switch; the cross pair's source
+# reaches its switch below the row, which frees the column above it for a
+# load, and the other load stands in a gap before the switches
+set load_x [expr {[col xl2_cross 2] + $reach + 0.75}]
+set x [expr {$load_x + 0.75 + 0.5}]
+island xl2_clk $size(l2_clk_w) $size(l2_clk_l) [island_at $size(l2_clk_l) $x]
+gate xl2_clk [expr {[col xl2_clk 0] - 0.5}] 3 ck 0
+sd xl2_clk 0 7 l2_track
+sd xl2_clk 1 6 l2_tail
+gate xl2_clk [expr {[col xl2_clk 2] + 0.5}] 4 ckb 1
+strap1 2.15 {xl2_cross 1 xl2_clk 2}
+low_loads l2 [col xl2_cross 1] $load_x [track -8] {-7 l2_n} {-5 l2_p}
 set x [stage_tail l2 [expr {[col xl2_clk 2] + 1.15}]]
-stage_loads l2 [expr {$x - 4.0}] {-1 l2_n} {-3 l2_p}
 
-# l3
+# l3, its sources on straps below the row so that the loads stand over the
+# source columns
 set x [expr {$x + 1.8}]
 island xl3_track $size(l3_track_w) $size(l3_track_l) $x
-island_wire xl3_track {-3 l2_p} {-2 l3_n} {7 l3_track} {-4 l3_p} {-1 l2_n}
+gate xl3_track [expr {[col xl3_track 0] - 0.5}] -5 l2_p 0
+sd xl3_track 0 -1 l3_n
+sd xl3_track 2 -3 l3_p
+gate xl3_track [expr {[col xl3_track 2] + 0.5}] -7 l2_n 1
 set x [expr {$x + 2.6}]
 island xl3_cross $size(l3_cross_w) $size(l3_cross_l) $x
-island_wire xl3_cross {-4 l3_p} {-2 l3_n} {8 l3_cross} {-4 l3_p} {-2 l3_n}
+gate xl3_cross [expr {[col xl3_cross 0] - 0.5}] -3 l3_p 0
+sd xl3_cross 0 -1 l3_n
+sd xl3_cross 2 -3 l3_p
+gate xl3_cross [expr {[col xl3_cross 2] + 0.5}] -1 l3_n 1
 set x [expr {$x + 2.6}]
 island xl3_clk $size(l3_clk_w) $size(l3_clk_l) $x
-island_wire xl3_clk {4 ckb} {7 l3_track} {6 l3_tail} {8 l3_cross} {3 ck}
+gate xl3_clk [expr {[col xl3_clk 0] - 0.5}] 4 ckb 0
+sd xl3_clk 1 6 l3_tail
+gate xl3_clk [expr {[col xl3_clk 2] + 0.5}] 3 ck 1
+strap1 2.15 {xl3_track 1 xl3_clk 0}
+strap2 1.0 {xl3_cross 1 xl3_clk 2}
+low_loads l3 [col xl3_track 1] [col xl3_cross 1] [track -6] {-1 l3_n} {-3 l3_p}
 set x [stage_tail l3 [expr {[col xl3_clk 2] + 1.15}]]
-stage_loads l3 [expr {$x - 4.0}] {-2 l3_n} {-4 l3_p}
 
 # cml to cmos and hold latch: an NMOS row and a PMOS row, each device with
 # its own pair of stubs, the PMOS slots between the NMOS ones
 set x [expr {$x + 1.8}]
 island xcc_in $size(cc_in_w) $size(logic_l) $x
-island_wire xcc_in {-4 l3_p} {10 cc_p} {5 cc_tail} {11 cc_n} {-2 l3_n}
+island_wire xcc_in {-3 l3_p} {10 cc_p} {5 cc_tail} {11 cc_n} {-1 l3_n}
 set logic_x [expr {$x + 2.2}]
 
 # name type w l drain source gate, each a {track net} or avss/avdd

@@ -91,3 +91,27 @@ The latch outputs and the preamp outputs now run on four low tracks just above t
 
 With 3 mV at the input, the first latch was already more than 20 mV apart when its regeneration began at ss_cold, so the time to grow from 20 mV to 80 mV was taken from a later cycle and came out negative.
 The decision bench now applies 0.3 mV for the edge on which the time constant is measured.
+
+## First latch still slow over its low tracks
+
+With its outputs on the low tracks, the first latch still regenerated with 105, 96 and 125 ps at tt, ss_cold and ff_hot (benches/slice_decision.sp, extracted), against 63, 57 and 75 ps for the schematic. Each output carried 14 fF of wiring, 3.2 fF of it to the other output. Removing capacitors from the extracted netlist showed the spread: 87 ps at tt without the coupling between the outputs, 58 ps without any wiring on them.
+The outputs ran 24 um, from the track pair past the cross pair, clock switches, tail and power-down switch to the loads and the second latch. The loads reached them on 14 um drops of metal4, the pair sources rose to the channel between the drains, gate stubs stood 0.24 um beside drain stubs, and the second latch's output tracks ran 0.3 um from the first latch's.
+The tail, power-down and clock switches now stand ahead of the pairs, the pair sources reach the switches on straps below the row, and the outputs run on the two lowest tracks, 1.2 um apart, with the gate stubs 0.8 um from the drains. The loads stand just above the output tracks, and the second latch's outputs leave their drains downwards. Each output carries about 6 fF, 2.0 fF of it to the other, and the time constant reads 81, 75 and 96 ps. An extraction of the cross pair's part of the slice alone puts about 1 fF of the remaining coupling there, where each gate runs beside the other output's drain contacts. A cross pair of four-finger islands with shared drains and its gate contacts below the diffusion was tried and read 85 ps at tt, with 7.4 and 6.3 fF on the outputs.
+
+## Gate stubs of adjacent pairs drawn on one spot
+
+The first LVS of the reworked first latch merged pre_p and l1_p into one net.
+The track pair's last gate stub and the cross pair's first gate stub each stood 0.8 um outside their islands, and the islands were 1.6 um apart, so the two stubs fell on the same place.
+The cross pair now starts 1 um further on.
+
+## Planted load fault counted as no catch
+
+After the extraction joined `make layout`, the slice's planted fault failed in its build and signoff counted it as no catch.
+The extraction that writes the converter benches' netlist refuses a layout that does not match its schematic, so the build stopped before signoff's own LVS could refuse the fault.
+The fault now builds with `make layout-gds`, which writes the GDS and the stack alone.
+
+## Bent rsil loads not extracted
+
+A preamp load drawn as one bent rsil (the generator's snake option, seven fingers of 23.57 um) failed LVS with no rsil found in the layout.
+Magic extracts the bent body with both ends on one net, 333 um long and 2 or 10 um wide. The generator also leaves Magic's units set to internal units and draws the cell offset by the current box position. The kit's KLayout rsil PCell has no bends, only rppd and rhigh do.
+The preamp loads stay seven straight segments each.

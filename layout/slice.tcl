@@ -61,8 +61,8 @@ set track_pitch 0.6
 # tracks 0 and up form the channel between the rows; the preamp and latch
 # outputs run on tracks -1 to -8, low over the bottom row, to keep their
 # stubs short
-# Track -1 passes over the gate contacts of the first latch's pairs, so
-# that their drain stubs are at most 1.3 um long.
+# Track -1 passes over the gate contacts of the first latch's pairs, which
+# keeps their drain stubs short.
 proc track {index} {
     global track_base low_base track_pitch
     if {$index < 0} {

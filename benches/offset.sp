@@ -77,7 +77,9 @@ while step < 13
     let middle = 0
   end
   alter vdiff dc = $&middle
-  tran 10p 19n 0 100p
+  * a largest step of 100 ps stopped one mismatch draw with 'timestep too
+  * small' as the bias boost window closed, so the step is held to 50 ps
+  tran 10p 19n 0 50p
   meas tran first find v(t) at=14.8n
   meas tran second find v(t) at=16.8n
   meas tran third find v(t) at=18.8n

@@ -1,12 +1,13 @@
 locfa_slice block bench
 
+.include $ROOT/ip/locfa_bias.sp
 .include $ROOT/ip/locfa_slice.sp
 
 .param period=2n
 .param vref=0.96
-.param small=2m large=20m switch=23.53n
+.param small=2m large=20m switch=35.53n
 .param offset=0 slope=0 center=0
-.param pdstart={vdd} ibstart=0
+.param pdstart={vdd}
 .options method=gear reltol=1e-4
 
 xdut vin tap lad_lo lad_hi ib ck ckb pd pdb t avdd avss locfa_slice
@@ -15,8 +16,28 @@ xdut vin tap lad_lo lad_hi ib ck ckb pd pdb t avdd avss locfa_slice
 vavdd avdd 0 {vdd}
 vavss avss 0 0
 
-* bias core stand-in, 0 in pd
-iib avdd ib pwl(0 {ibstart} 60p 40u)
+* bias core, the other outputs into their own diode loads
+xbias pd pdb ib_core ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 avdd avss locfa_bias
+vib ib_core ib 0
+.subckt leg ib avss
+xleg ib ib avss avss sg13_lv_nmos w=4u l=0.5u
+.ends leg
+xleg1 ib1 avss leg
+xleg2 ib2 avss leg
+xleg3 ib3 avss leg
+xleg4 ib4 avss leg
+xleg5 ib5 avss leg
+xleg6 ib6 avss leg
+xleg7 ib7 avss leg
+xleg8 ib8 avss leg
+xleg9 ib9 avss leg
+xleg10 ib10 avss leg
+xleg11 ib11 avss leg
+xleg12 ib12 avss leg
+xleg13 ib13 avss leg
+xleg14 ib14 avss leg
+xleg15 ib15 avss leg
+xleg16 ib16 avss leg
 
 * pd released at t = 0
 vpd pd_source 0 pwl(0 {pdstart} 60p 0)
@@ -31,7 +52,8 @@ rck ck_source ck 10
 rckb ckb_source ckb 10
 
 * input, stepping at falling clock edges
-* the sign alternates every cycle, and the step grows from small to large at switch
+* the sign alternates every cycle, and the step grows from small to large at switch,
+* 12 cycles after pd release so that the bias core has settled
 bvin vin_wave 0 v = {vref} + {offset} + {slope}*(time-{center})
 + + ({small} + ({large}-{small})*0.5*(1+tanh((time-{switch})/20p)))
 + * tanh(20*sin(pi*(time-1.53n)/{period}))
@@ -49,11 +71,12 @@ rlad_hi lad_hi_source lad_hi 750
 ct t 0 25f
 
 .control
+set num_threads=1
 set noaskquit
 let period = 2n
 let edge0 = 0.53n
 let step = 5p
-let first = 6
+let first = 12
 let window_start = edge0 + first*period
 let window_end = window_start + 10*period
 let ramp_first = first
@@ -62,16 +85,17 @@ let ramp_step = 0.5m
 let ramp_slope = ramp_step/period
 let ramp_center = edge0 + (ramp_first + ramp_last)/2*period
 let ramp_stop = edge0 + (ramp_last + 2)*period
-let tau_edge = edge0 + 10*period
-let tau_stop = edge0 + 11*period
+let tau_edge = edge0 + (first + 4)*period
+let tau_stop = edge0 + (first + 5)*period
 
 * decisions at the lowest, middle and highest tap
 * 6 cycles at +/- 2 mV, then 6 at +/- 20 mV, the sign alternating every
 * cycle. The sample of edge n is read from t just before edge n + 2.
-let last = 17
-let large_start = edge0 + 12*period
-let quiet_high = edge0 + 14*period - 50p
-let quiet_low = edge0 + 15*period - 50p
+let last = first + 11
+let large_start = edge0 + (first + 6)*period
+let quiet_high = edge0 + (first + 8)*period - 50p
+let quiet_low = edge0 + (first + 9)*period - 50p
+let stop = edge0 + (last + 2)*period
 foreach level 80 96 112
   let vr = $level/100
   alterparam vref = $&vr
@@ -80,14 +104,16 @@ foreach level 80 96 112
   alterparam offset = 0
   alterparam slope = 0
   reset
-  save v(vin_wave) v(t) v(avdd) i(vavdd) v(xdut.pre_p) v(xdut.pre_n)
+  save v(vin_wave) v(t) v(avdd) i(vavdd) i(vib) v(xdut.pre_p) v(xdut.pre_n)
+  save @n.xdut.xpre_in.nsg13_lv_nmos[vds] @n.xdut.xpre_in.nsg13_lv_nmos[vdss]
+  save @n.xdut.xpre_ref.nsg13_lv_nmos[vds] @n.xdut.xpre_ref.nsg13_lv_nmos[vdss]
   save v(xdut.l1_p) v(xdut.l1_n) v(xdut.l2_p) v(xdut.l2_n) v(xdut.l3_p) v(xdut.l3_n) v(xdut.dec)
   save @n.xdut.xpre_tail.nsg13_lv_nmos[ids] @n.xdut.xpre_tail.nsg13_lv_nmos[vds] @n.xdut.xpre_tail.nsg13_lv_nmos[vdss]
   save @n.xdut.xl1_tail.nsg13_lv_nmos[ids] @n.xdut.xl1_tail.nsg13_lv_nmos[vds] @n.xdut.xl1_tail.nsg13_lv_nmos[vdss]
   save @n.xdut.xl2_tail.nsg13_lv_nmos[ids] @n.xdut.xl2_tail.nsg13_lv_nmos[vds] @n.xdut.xl2_tail.nsg13_lv_nmos[vdss]
   save @n.xdut.xl3_tail.nsg13_lv_nmos[ids] @n.xdut.xl3_tail.nsg13_lv_nmos[vds] @n.xdut.xl3_tail.nsg13_lv_nmos[vdss]
   save @n.xdut.xcc_tail.nsg13_lv_nmos[ids] @n.xdut.xcc_copy.nsg13_lv_pmos[ids] @n.xdut.xcc_up.nsg13_lv_pmos[ids] @n.xdut.xcc_inv_p.nsg13_lv_pmos[ids]
-  tran $&step 40n
+  tran $&step $&stop
   let vdd = v(avdd)[0]
   set vdd_value = $&vdd
 
@@ -98,6 +124,7 @@ foreach level 80 96 112
   let ids_l3 = @n.xdut.xl3_tail.nsg13_lv_nmos[ids]
   let ids_cc = @n.xdut.xcc_tail.nsg13_lv_nmos[ids] + abs(@n.xdut.xcc_copy.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcc_up.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcc_inv_p.nsg13_lv_pmos[ids])
   meas tran current avg i(vavdd) from=$&window_start to=$&window_end
+  meas tran ib_avg avg i(vib) from=$&window_start to=$&window_end
   meas tran pre_tail avg ids_pre from=$&window_start to=$&window_end
   meas tran l1_tail avg ids_l1 from=$&window_start to=$&window_end
   meas tran l2_tail avg ids_l2 from=$&window_start to=$&window_end
@@ -117,8 +144,8 @@ foreach level 80 96 112
   let l1_diff = v(xdut.l1_p) - v(xdut.l1_n)
   let l2_diff = v(xdut.l2_p) - v(xdut.l2_n)
   let l3_diff = v(xdut.l3_p) - v(xdut.l3_n)
-  let l1_end = edge0 + 14*period - period/2 - 50p
-  let l2_end = edge0 + 14*period - 50p
+  let l1_end = edge0 + (first + 8)*period - period/2 - 50p
+  let l2_end = edge0 + (first + 8)*period - 50p
   meas tran l1_swing find l1_diff at=$&l1_end
   meas tran l2_swing find l2_diff at=$&l2_end
   meas tran l3_swing find l3_diff at=$&l1_end
@@ -133,6 +160,12 @@ foreach level 80 96 112
   meas tran l2_margin find margin_l2 at=$&quiet_high
   meas tran l3_margin find margin_l3 at=$&quiet_high
 
+  * input pair out of saturation, least over the settled window
+  let margin_in = @n.xdut.xpre_in.nsg13_lv_nmos[vds] - @n.xdut.xpre_in.nsg13_lv_nmos[vdss]
+  let margin_ref = @n.xdut.xpre_ref.nsg13_lv_nmos[vds] - @n.xdut.xpre_ref.nsg13_lv_nmos[vdss]
+  meas tran in_margin min margin_in from=$&window_start to=$&window_end
+  meas tran ref_margin min margin_ref from=$&window_start to=$&window_end
+
   * cml-to-cmos delay, l3 crossing zero to dec at half supply
   let half = vdd/2
   meas tran cc_rise trig l3_diff val=0 rise=1 from=$&large_start targ v(xdut.dec) val=$&half rise=1 from=$&large_start
@@ -140,6 +173,8 @@ foreach level 80 96 112
 
   let value = -1e6*current
   echo "current_tap{$level}_ua = $&value"
+  let value = 1e6*ib_avg
+  echo "ib_tap{$level}_ua = $&value"
   let value = 1e6*pre_tail
   echo "pre_tail_tap{$level}_ua = $&value"
   let value = 1e6*l1_tail
@@ -169,6 +204,8 @@ foreach level 80 96 112
   echo "l1_margin_tap{$level}_v = $&l1_margin"
   echo "l2_margin_tap{$level}_v = $&l2_margin"
   echo "l3_margin_tap{$level}_v = $&l3_margin"
+  let value = min(in_margin, ref_margin)
+  echo "pair_margin_tap{$level}_v = $&value"
 
   linearize v(vin_wave) v(t)
   let errors = 0
@@ -235,12 +272,32 @@ meas tran grow_large when l1_size=50m rise=1 from=$&tau_edge
 let value = 1e12*(grow_large - grow_small)/ln(5)
 echo "l1_tau_ps = $&value"
 
-* preamp gain and bandwidth into l1 tracking, bias on and ck held low
+* input pair out of saturation with vin at the tap, bias on and ck held low
 alterparam offset = 0
 alterparam pdstart = 0
-alterparam ibstart = 40u
+foreach level 80 96 112
+  let vr = $level/100
+  alterparam vref = $&vr
+  reset
+  save v(vin) v(tap) v(avdd) v(xdut.pre_p) v(xdut.pre_n)
+  save @n.xdut.xpre_in.nsg13_lv_nmos[vds] @n.xdut.xpre_in.nsg13_lv_nmos[vdss]
+  save @n.xdut.xpre_ref.nsg13_lv_nmos[vds] @n.xdut.xpre_ref.nsg13_lv_nmos[vdss]
+  op
+  let margin_in = @n.xdut.xpre_in.nsg13_lv_nmos[vds] - @n.xdut.xpre_in.nsg13_lv_nmos[vdss]
+  let margin_ref = @n.xdut.xpre_ref.nsg13_lv_nmos[vds] - @n.xdut.xpre_ref.nsg13_lv_nmos[vdss]
+  let value = min(margin_in, margin_ref)
+  echo "pair_balanced_margin_tap{$level}_v = $&value"
+  let value = v(avdd) - (v(xdut.pre_p) + v(xdut.pre_n))/2
+  echo "pre_balanced_drop_tap{$level}_v = $&value"
+end
+
+* preamp gain and bandwidth into l1 tracking at the middle tap
+alterparam vref = 0.96
 reset
-save v(xdut.pre_p) v(xdut.pre_n) v(vin) v(tap)
+save v(xdut.pre_p) v(xdut.pre_n) v(vin) v(tap) i(vib)
+op
+let value = 1e6*i(vib)
+echo "ib_op_ua = $&value"
 ac dec 20 10meg 20g
 let gain = vm(xdut.pre_p, xdut.pre_n)/vm(vin, tap)
 meas ac pre_gain find gain at=10meg

@@ -1,8 +1,8 @@
 .subckt locfa_bias pd pdb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 avdd avss
 
 * beta multiplier
-xmirn ng pg avdd avdd sg13_lv_pmos w=2u l=0.25u ; 40 uA branch, short devices for a fast start
-xmirp pg pg avdd avdd sg13_lv_pmos w=2u l=0.25u ; as above
+xmirn ng pg avdd avdd sg13_lv_pmos w=8u l=1u ; 40 uA branch, long for supply rejection, the fast nmos side sets the start
+xmirp pg pg avdd avdd sg13_lv_pmos w=8u l=1u ; as above
 xdiode ng ng avss avss sg13_lv_nmos w=2u l=0.25u ; moderate inversion at 40 uA
 xdegen pg ng src avss sg13_lv_nmos w=2u l=0.25u m=4 ; k = 4, about 0.1 V across the resistor at tt
 xres src avss avss rsil w=1u l=330u ; 2.3 kohm sets 40 uA at tt
@@ -10,7 +10,7 @@ xres src avss avss rsil w=1u l=330u ; 2.3 kohm sets 40 uA at tt
 * output mirror
 * a separate diode drives the 17 output gates, so their capacitance stays out of the core loop
 xcopy bias ng avss avss sg13_lv_nmos w=2u l=0.25u m=2 ; 80 uA into the output diode
-xbias bias bias avdd avdd sg13_lv_pmos w=2u l=0.25u m=2 ; 2:1 onto every output
+xbias bias bias avdd avdd sg13_lv_pmos w=3u l=0.4u m=2 ; 2:1 onto every output
 
 * wake-up boost
 * for about 3 ns after release the output diode carries three times its current, so every ib line
@@ -45,22 +45,22 @@ xstartn2 kick ng avss avss sg13_lv_nmos w=3u l=0.5u ; drops kick as ng nears its
 xkick pg kick avss avss sg13_lv_nmos w=1u l=0.13u ; pulls pg down hard, released as ng rises
 
 * outputs
-xout0 ib0 bias avdd avdd sg13_lv_pmos w=2u l=0.25u ; 40 uA at tt, 0.5 um2 keeps the bias node light
-xout1 ib1 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout2 ib2 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout3 ib3 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout4 ib4 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout5 ib5 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout6 ib6 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout7 ib7 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout8 ib8 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout9 ib9 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout10 ib10 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout11 ib11 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout12 ib12 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout13 ib13 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout14 ib14 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout15 ib15 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
-xout16 ib16 bias avdd avdd sg13_lv_pmos w=2u l=0.25u
+xout0 ib0 bias avdd avdd sg13_lv_pmos w=3u l=0.4u ; 40 uA at tt, 1.2 um2 keeps the bias node light, l = 0.4 um holds ib with 0.25 V across the device at ss_cold
+xout1 ib1 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout2 ib2 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout3 ib3 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout4 ib4 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout5 ib5 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout6 ib6 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout7 ib7 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout8 ib8 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout9 ib9 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout10 ib10 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout11 ib11 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout12 ib12 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout13 ib13 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout14 ib14 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout15 ib15 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
+xout16 ib16 bias avdd avdd sg13_lv_pmos w=3u l=0.4u
 
 .ends locfa_bias

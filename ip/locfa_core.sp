@@ -24,8 +24,9 @@ xslice14 vin tap14 lad14 lad15 ib14 ck ckb pdc pdb t14 avdd avss locfa_slice
 xslice15 vin tap15 lad15 lad16 ib15 ck ckb pdc pdb t15 avdd avss locfa_slice
 xslice16 vin reft_s lad16 reft_f ib16 ck ckb pdc pdb t16 avdd avss locfa_slice
 
-* ladder midpoint decoupling, 1.35 pf
-xcmid tap8 avss cap_cmim w=30u l=30u
+* ladder midpoint decoupling, 1.35 pf, returned to the refb force line because
+* avss carries every avdd return current through the shared bench ground
+xcmid tap8 refb_f cap_cmim w=30u l=30u
 
 * estimated wire loads until the array is drawn
 * slices on a 25 um pitch, the bias core at the slice 0 end, about 0.1 ff/um

@@ -1,4 +1,5 @@
 locfa_slice decisions at 2 mV either side of the tap, and first-latch regeneration
+.include $ROOT/ip/locfa_bias.sp
 .include $ROOT/ip/locfa_slice.sp
 
 .param period=2n vref=0.96 small=2m tiny=0.3m switch=17.53n
@@ -10,10 +11,27 @@ xdut vin tap lad_lo lad_hi ib ck ckb pd pdb t avdd avss locfa_slice
 vavdd avdd 0 {vdd}
 vavss avss 0 0
 
-* bias core stand-in, 40 uA into ib with the output's own capacitance
-iib avdd ib_source 40u
-rib ib_source ib 1k
-cib ib_source 0 50f
+* bias core as in the converter, its other outputs into diode loads
+xbias pd pdb ib ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 ib16 avdd avss locfa_bias
+.subckt diode_load ib avss
+xdiode ib ib avss avss sg13_lv_nmos w=6u l=0.25u
+.ends diode_load
+xload1 ib1 avss diode_load
+xload2 ib2 avss diode_load
+xload3 ib3 avss diode_load
+xload4 ib4 avss diode_load
+xload5 ib5 avss diode_load
+xload6 ib6 avss diode_load
+xload7 ib7 avss diode_load
+xload8 ib8 avss diode_load
+xload9 ib9 avss diode_load
+xload10 ib10 avss diode_load
+xload11 ib11 avss diode_load
+xload12 ib12 avss diode_load
+xload13 ib13 avss diode_load
+xload14 ib14 avss diode_load
+xload15 ib15 avss diode_load
+xload16 ib16 avss diode_load
 
 * power-down released
 vpd pd_source 0 0
@@ -54,8 +72,16 @@ let step = 5p
 let first = 3
 let last = 8
 let stop = edge0 + (last + 2) * period
-save v(vin_wave) v(t) v(avdd) v(xdut.l1_p) v(xdut.l1_n)
+save v(vin_wave) v(t) v(avdd) v(xdut.l1_p) v(xdut.l1_n) @n.xbias.xout0.nsg13_lv_pmos[ids]
 tran $&step $&stop
+
+* bias current into the slice over the decisions
+let from = edge0 + first * period
+let to = edge0 + (last + 1) * period
+meas tran ib_average avg @n.xbias.xout0.nsg13_lv_pmos[ids] from=$&from to=$&to
+let value = 1e6 * abs(ib_average)
+echo "ib_ua = $&value"
+
 let vdd = v(avdd)[0]
 set vdd_value = $&vdd
 

@@ -1,38 +1,41 @@
 .subckt locfa_slice vin tap lad_lo lad_hi ib ck ckb pd pdb t avdd avss
 
 * ladder half-segments
-* 50 ohm each, 10 um wide for 0.2 mA and matching
-xrlad_lo lad_lo tap avss rppd w=10u l=1.66u
-xrlad_hi tap lad_hi avss rppd w=10u l=1.66u
+* 12.5 ohm each, 0.8 mA. The low impedance lets the taps recover from the
+* supply steps that the preamp outputs couple in through the input devices.
+xrlad_lo lad_lo tap avss rppd w=20u l=0.69u
+xrlad_hi tap lad_hi avss rppd w=20u l=0.69u
 
 * preamp
-* 16 um2 per device, 1.4 mV pair sigma, gm/id near 18 for a gain of 3.6
-xpre_in pre_n vin pre_tail avss sg13_lv_nmos w=64u l=0.25u ng=4
-xpre_ref pre_p tap pre_tail avss sg13_lv_nmos w=64u l=0.25u ng=4
-* 2.24 kohm rsil, drop at most 0.25 V at every corner and tap
-xrpre_n avdd pre_n avss rsil w=0.5u l=165u
-xrpre_p avdd pre_p avss rsil w=0.5u l=165u
-* 200 uA at the middle tap, l = 0.35 um halves the change with the tap
-xpre_tail pre_tail pre_bias pre_foot avss sg13_lv_nmos w=20u l=0.35u ng=8
+* 19 um2 per device, 1.3 mV pair sigma, l = 0.3 um halves the length mismatch
+xpre_in pre_n vin pre_tail avss sg13_lv_nmos w=64u l=0.3u ng=4
+xpre_ref pre_p tap pre_tail avss sg13_lv_nmos w=64u l=0.3u ng=4
+* 1.8 kohm rsil, gain near 3.4 at tt with the pair in saturation at the top tap at ff_hot
+xrpre_n avdd pre_n avss rsil w=0.5u l=131u
+xrpre_p avdd pre_p avss rsil w=0.5u l=131u
+* 250 uA, longer than the bias reference so that the current stays within
+* 5 % across corners, which holds the load drop under 0.26 V at ff_hot
+xpre_tail pre_tail pre_bias pre_foot avss sg13_lv_nmos w=25u l=0.5u ng=8
 * the latch tails kick nbias at every clock edge, so the preamp tail gate
-* sits behind 10 kohm, 0.75 ns with its own gate capacitance
+* sits behind 10 kohm, about 1.3 ns with its own gate capacitance
 xrpre_bias nbias pre_bias avss rppd w=0.5u l=19.5u
 
 * l1, regenerates while ck is high
-* 0.6 um2, 2 mV referred to vin behind the preamp
-xl1_track_n l1_n pre_p l1_track avss sg13_lv_nmos w=3u l=0.2u
-xl1_track_p l1_p pre_n l1_track avss sg13_lv_nmos w=3u l=0.2u
-* 0.6 um2 at minimum practical length for tau near 70 ps
-xl1_cross_n l1_n l1_p l1_cross avss sg13_lv_nmos w=4u l=0.15u ng=2
-xl1_cross_p l1_p l1_n l1_cross avss sg13_lv_nmos w=4u l=0.15u ng=2
+* 1.5 um2, 1.3 mV referred to vin behind the preamp
+xl1_track_n l1_n pre_p l1_track avss sg13_lv_nmos w=5u l=0.3u
+xl1_track_p l1_p pre_n l1_track avss sg13_lv_nmos w=5u l=0.3u
+* 1.26 um2, tau under 100 ps at ff_hot
+xl1_cross_n l1_n l1_p l1_cross avss sg13_lv_nmos w=7u l=0.18u ng=2
+xl1_cross_p l1_p l1_n l1_cross avss sg13_lv_nmos w=7u l=0.18u ng=2
 * switches, 25 mV drop keeps the tail 0.1 V out of triode at ss_cold
 xl1_clk_track l1_track ckb l1_tail avss sg13_lv_nmos w=6u l=0.13u
 xl1_clk_latch l1_cross ck l1_tail avss sg13_lv_nmos w=6u l=0.13u
-* 120 uA, three times the reference, vdsat near 0.13 V
-xl1_tail l1_tail nbias l1_foot avss sg13_lv_nmos w=18u l=0.25u ng=12
-* 3.6 kohm rppd, 0.44 to 0.49 V swing across corners
-xrl1_n avdd l1_n avss rppd w=0.5u l=6.8u
-xrl1_p avdd l1_p avss rppd w=0.5u l=6.8u
+* 130 uA at tt. Longer than the bias reference, so the tail current spans
+* -16 % to +18 % across corners against -25 % to +32 % for the reference.
+xl1_tail l1_tail nbias l1_foot avss sg13_lv_nmos w=14.5u l=0.35u ng=8
+* 3.2 kohm rppd, 0.39 to 0.45 V swing across corners, 1 um wide for matching
+xrl1_n avdd l1_n avss rppd w=1u l=12u
+xrl1_p avdd l1_p avss rppd w=1u l=12u
 
 * l2, regenerates while ck is low
 * minimum length, offset here is divided by the gain ahead
@@ -48,11 +51,11 @@ xl2_cross_p l2_p l2_n l2_cross avss sg13_lv_nmos w=3u l=0.13u
 * switches, l2 and l3 stacks sit above the l1 one
 xl2_clk_track l2_track ck l2_tail avss sg13_lv_nmos w=2u l=0.13u
 xl2_clk_latch l2_cross ckb l2_tail avss sg13_lv_nmos w=2u l=0.13u
-* 120 uA, as l1
-xl2_tail l2_tail nbias l2_foot avss sg13_lv_nmos w=18u l=0.25u ng=12
-* 3.6 kohm rppd, as l1
-xrl2_n avdd l2_n avss rppd w=0.5u l=6.8u
-xrl2_p avdd l2_p avss rppd w=0.5u l=6.8u
+* 120 uA at tt, as l1
+xl2_tail l2_tail nbias l2_foot avss sg13_lv_nmos w=14.5u l=0.35u ng=8
+* 3.3 kohm rppd, 0.37 to 0.44 V swing across corners
+xrl2_n avdd l2_n avss rppd w=0.5u l=6.2u
+xrl2_p avdd l2_p avss rppd w=0.5u l=6.2u
 
 * l3, regenerates while ck is high
 * minimum length, tau near 75 ps into the level shifter
@@ -63,9 +66,9 @@ xl3_cross_p l3_p l3_n l3_cross avss sg13_lv_nmos w=3u l=0.13u
 * switches, as l2
 xl3_clk_track l3_track ckb l3_tail avss sg13_lv_nmos w=2u l=0.13u
 xl3_clk_latch l3_cross ck l3_tail avss sg13_lv_nmos w=2u l=0.13u
-* 120 uA, as l1
-xl3_tail l3_tail nbias l3_foot avss sg13_lv_nmos w=18u l=0.25u ng=12
-* 3.6 kohm rppd, as l1
+* 120 uA at tt, as l1
+xl3_tail l3_tail nbias l3_foot avss sg13_lv_nmos w=14.5u l=0.35u ng=8
+* 3.6 kohm rppd, a larger swing than l2 steers the level shifter fully
 xrl3_n avdd l3_n avss rppd w=0.5u l=6.8u
 xrl3_p avdd l3_p avss rppd w=0.5u l=6.8u
 
@@ -75,19 +78,20 @@ xrl3_p avdd l3_p avss rppd w=0.5u l=6.8u
 * small pair, full steering with the 0.43 V input swing
 xcc_in_p cc_p l3_p cc_tail avss sg13_lv_nmos w=0.45u l=0.13u
 xcc_in_n cc_n l3_n cc_tail avss sg13_lv_nmos w=0.45u l=0.13u
-* 24 uA, the tail and one mirror branch stay under 50 uA
-xcc_tail cc_tail nbias cc_foot avss sg13_lv_nmos w=2.75u l=0.35u
+* 24 uA at tt, the tail and one mirror branch stay under 50 uA. l = 0.7 um
+* keeps 95 % of it at ss_cold, where the delay is set.
+xcc_tail cc_tail nbias cc_foot avss sg13_lv_nmos w=3.15u l=0.7u
 * near-minimum mirrors, the stage is limited by its own capacitance
 xcc_load_p cc_p cc_p avdd avdd sg13_lv_pmos w=0.4u l=0.13u
 xcc_load_n cc_n cc_n avdd avdd sg13_lv_pmos w=0.4u l=0.13u
 xcc_copy cc_mirror cc_p avdd avdd sg13_lv_pmos w=0.4u l=0.13u
-xcc_sink_ref cc_mirror cc_mirror avss avss sg13_lv_nmos w=0.3u l=0.13u
-* output copies at 2.5 times, no static current at either rail
-xcc_up cc_out cc_n avdd avdd sg13_lv_pmos w=1u l=0.13u
-xcc_sink cc_out cc_mirror avss avss sg13_lv_nmos w=0.75u l=0.13u
-* threshold raised toward the slower falling edge of cc_out
-xcc_inv_n dec cc_out avss avss sg13_lv_nmos w=0.22u l=0.13u
-xcc_inv_p dec cc_out avdd avdd sg13_lv_pmos w=0.9u l=0.13u
+xcc_sink_ref cc_mirror cc_mirror avss avss sg13_lv_nmos w=0.27u l=0.13u
+* output copies near 3 times, no static current at either rail
+xcc_up cc_out cc_n avdd avdd sg13_lv_pmos w=1.1u l=0.13u
+xcc_sink cc_out cc_mirror avss avss sg13_lv_nmos w=0.85u l=0.13u
+* threshold raised toward the slower falling edge of cc_out, small to load it lightly
+xcc_inv_n dec cc_out avss avss sg13_lv_nmos w=0.15u l=0.13u
+xcc_inv_p dec cc_out avdd avdd sg13_lv_pmos w=0.7u l=0.13u
 
 * hold latch, open while ck is high
 * minimum logic, 2:1 for balanced edges
@@ -119,7 +123,7 @@ xrbias ib nbias avss rppd w=0.5u l=17u
 * each series switch is sized for about 12 mV at its own current, the
 * reference included, so the mirror ratios hold, and minimum length leaks
 * least at ff_hot
-xpd_pre_foot pre_foot pdb avss avss sg13_lv_nmos w=20u l=0.13u ng=4
+xpd_pre_foot pre_foot pdb avss avss sg13_lv_nmos w=25u l=0.13u ng=5
 xpd_l1_foot l1_foot pdb avss avss sg13_lv_nmos w=12u l=0.13u ng=2
 xpd_l2_foot l2_foot pdb avss avss sg13_lv_nmos w=12u l=0.13u ng=2
 xpd_l3_foot l3_foot pdb avss avss sg13_lv_nmos w=12u l=0.13u ng=2
@@ -132,5 +136,6 @@ xpd_cc_p cc_p pdb avdd avdd sg13_lv_pmos w=0.2u l=0.13u
 xpd_cc_n cc_n pdb avdd avdd sg13_lv_pmos w=0.2u l=0.13u
 xpd_cc_mirror cc_mirror pd avss avss sg13_lv_nmos w=0.2u l=0.13u
 xpd_cc_out cc_out pdb avdd avdd sg13_lv_pmos w=0.2u l=0.13u
+
 
 .ends locfa_slice

@@ -7,18 +7,22 @@
 # The sizes are the schematic's. The layout's own choices are:
 #   lad_n         half-segments in parallel at each slice edge
 #   pre_nf        fingers per input device, a multiple of four (AABBBBAA)
-#   pre_load_seg  rsil segments in series per load, 23.6 um to fill the height
-#   tail_nf       6 um fingers, the bias reference's own finger
-#   *_nf of the power-down feet and the preamp tail: fingers of at most
-#                 6 um, the height of the bottom row
+#   pre_load_seg  rsil segments in series per load, an odd count so that
+#                 both free ends are at the bottom, next to the output tracks
+#   *_nf of the latch tails, the power-down feet and the preamp tail:
+#                 fingers of at most 6 um, the height of the bottom row
+#   l1_cover      diffusion contacts of the first latch's pairs, in percent
+#                 of the finger width, centred, so that each contact column
+#                 runs beside less of the gates and sources next to it
 array set size {
-    lad_w 10     lad_l 1.66   lad_n 1
-    pre_w 64     pre_l 0.25   pre_nf 4
-    pre_load_w 0.5  pre_load_l 165  pre_load_seg 7
-    pre_tail_w 20   pre_tail_l 0.35 pre_tail_nf 4
+    lad_w 20     lad_l 0.69   lad_n 1
+    pre_w 64     pre_l 0.3    pre_nf 4
+    pre_load_w 0.5  pre_load_l 131  pre_load_seg 7
+    pre_tail_w 25   pre_tail_l 0.5  pre_tail_nf 5
     pre_bias_w 0.5  pre_bias_l 19.5
-    l1_track_w 3    l1_track_l 0.2
-    l1_cross_w 4    l1_cross_l 0.15
+    l1_track_w 5    l1_track_l 0.3
+    l1_cross_w 7    l1_cross_l 0.18
+    l1_cover 40
     l1_clk_w 6      l1_clk_l 0.13
     l2_track_w 2    l2_track_l 0.13
     l2_neut_w 1     l2_neut_l 0.13
@@ -27,19 +31,21 @@ array set size {
     l3_track_w 3    l3_track_l 0.13
     l3_cross_w 3    l3_cross_l 0.13
     l3_clk_w 2      l3_clk_l 0.13
-    tail_w 18       tail_l 0.25     tail_nf 3
-    load_w 0.5      load_l 6.8
+    tail_w 14.5     tail_l 0.35     tail_nf 3
+    l1_load_w 1     l1_load_l 12
+    l2_load_w 0.5   l2_load_l 6.2
+    l3_load_w 0.5   l3_load_l 6.8
     bias_w 6        bias_l 0.25
     rbias_w 0.5     rbias_l 17
-    pd_pre_w 20     pd_pre_nf 4
+    pd_pre_w 25     pd_pre_nf 5
     pd_foot_w 12    pd_foot_nf 2
     pd_bias_w 4     pd_cc_w 2.4
     pd_clamp_w 0.5  pd_cc_clamp_w 0.2
     pd_l 0.13       logic_l 0.13
-    cc_in_w 0.45    cc_tail_w 2.75  cc_tail_l 0.35
-    cc_load_w 0.4   cc_sink_ref_w 0.3
-    cc_up_w 1       cc_sink_w 0.75
-    cc_inv_n_w 0.22 cc_inv_p_w 0.9
+    cc_in_w 0.45    cc_tail_w 3.15  cc_tail_l 0.7
+    cc_load_w 0.4   cc_sink_ref_w 0.27
+    cc_up_w 1.1     cc_sink_w 0.85
+    cc_inv_n_w 0.15 cc_inv_p_w 0.7
     hl_pass_n_w 0.5 hl_pass_p_w 1
     hl_inv_n_w 0.5  hl_inv_p_w 1
     hl_fb_n_w 0.3   hl_fb_p_w 0.6
@@ -56,15 +62,20 @@ set bottom_row 2.6
 set top_row 27.6
 set track_base 10.2
 set low_base 4.7
+set deep_track 3.8
 set track_pitch 0.6
 
 # tracks 0 and up form the channel between the rows; the preamp and latch
 # outputs run on tracks -1 to -8, low over the bottom row, to keep their
 # stubs short
-# Track -1 passes over the gate contacts of the first latch's pairs, which
-# keeps their drain stubs short.
+# Track -9 lies under track -1, over the middle of the first latch's pairs,
+# and carries l1_n alone, 2.1 um from l1_p on track -3. Coupling between the
+# two outputs slows the latch twice as much as the same load to ground.
 proc track {index} {
-    global track_base low_base track_pitch
+    global track_base low_base deep_track track_pitch
+    if {$index == -9} {
+        return $deep_track
+    }
     if {$index < 0} {
         return [expr {$low_base - ($index + 1) * $track_pitch}]
     }
@@ -151,7 +162,13 @@ proc tracks {} {
             }
         }
         lappend drawn $key $x1 $x2
-        hwire metal3 [track $index] $x1 $x2
+
+        # the first latch's outputs at the minimum width, further apart
+        if {$net in {l1_n l1_p}} {
+            hwire metal3 [track $index] $x1 $x2 0.2
+        } else {
+            hwire metal3 [track $index] $x1 $x2
+        }
     }
 }
 
@@ -162,7 +179,7 @@ proc tracks {} {
 proc mos {name type w l nf x y {flip 0} {options {}}} {
     global dev
     set finger [expr {double($w) / $nf}]
-    set params [list w $finger l $l nf $nf topc 1 botc 0 \
+    set params [list w $finger l $l nf $nf topc 1 botc 0 diffcov 100 \
         viasrc 0 viadrn 0 viagate 0 conn_gates 1 {*}$options]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type {*}$params]
     load $cell
@@ -198,6 +215,14 @@ proc mos {name type w l nf x y {flip 0} {options {}}} {
     set dev($name,bottom) [expr {$y - $finger / 2.0}]
     set dev($name,top) [expr {$y + $finger / 2.0}]
     set dev($name,sign) $sign
+
+    # short contact columns are reached at their middle
+    if {[dict get $params diffcov] < 100} {
+        set dev($name,high) $dev($name,via)
+        set dev($name,foot) $dev($name,via)
+    } else {
+        set dev($name,foot) [expr {$dev($name,bottom) + 0.25}]
+    }
 }
 
 # x of column k, and of finger k
@@ -514,9 +539,10 @@ set stage_x [expr {$dev(xrpre_[expr {2 * $segments - 1}],x) + 1.5}]
 # bottom row, loads standing above them
 # island NAME FINGER L X: two fingers sharing a source, gates brought out
 # on either side
-proc island {name finger l x} {
+proc island {name finger l x {options {}}} {
     global bottom_row
-    mos $name nmos [expr {2.0 * $finger}] $l 2 $x [expr {$bottom_row + $finger / 2.0}] 0 {conn_gates 0}
+    mos $name nmos [expr {2.0 * $finger}] $l 2 $x [expr {$bottom_row + $finger / 2.0}] 0 \
+        [list conn_gates 0 {*}$options]
 }
 proc island_wire {name left drain_left source drain_right right} {
     # each argument is {track net}
@@ -528,12 +554,15 @@ proc island_wire {name left drain_left source drain_right right} {
 }
 # an island of the first latch: drains taken from the top of their columns,
 # gates brought out REACH beside them, the source left to a strap
-proc pair_wire {name left drain_left drain_right right reach} {
+proc pair_wire {name left drain_left drain_right right reach {reach_right {}}} {
     global dev
+    if {$reach_right eq {}} {
+        set reach_right $reach
+    }
     gate $name [expr {[col $name 0] - $reach}] {*}$left 0
     stub [col $name 0] $dev($name,high) {*}$drain_left
     stub [col $name 2] $dev($name,high) {*}$drain_right
-    gate $name [expr {[col $name 2] + $reach}] {*}$right 1
+    gate $name [expr {[col $name 2] + $reach_right}] {*}$right 1
 }
 # island origin that puts its first column at x
 proc island_at {l x} {
@@ -547,7 +576,7 @@ proc strap1 {y columns} {
     set xs {}
     foreach {name k} $columns {
         set x [col $name $k]
-        rect metal1 [expr {$x - 0.08}] [expr {$y - 0.1}] [expr {$x + 0.08}] [expr {$dev($name,bottom) + 0.3}]
+        rect metal1 [expr {$x - 0.08}] [expr {$y - 0.1}] [expr {$x + 0.08}] [expr {$dev($name,foot) + 0.05}]
         lappend xs $x
     }
     hwire metal1 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.08}] [expr {[tcl::mathfunc::max {*}$xs] + 0.08}] 0.2
@@ -557,7 +586,7 @@ proc strap2 {y columns} {
     set xs {}
     foreach {name k} $columns {
         set x [col $name $k]
-        set foot [expr {$dev($name,bottom) + 0.25}]
+        set foot $dev($name,foot)
         via via1 $x $foot
         vwire metal2 $x [expr {$y - 0.13}] [expr {$foot + 0.18}] 0.26
         lappend xs $x
@@ -603,7 +632,7 @@ proc low_loads {stage xn xp y n p} {
     global size
     foreach {side x output} [list n $xn $n p $xp $p] {
         set name xr${stage}_$side
-        res $name rppd $size(load_w) $size(load_l) $x $y bottom
+        res $name rppd $size(${stage}_load_w) $size(${stage}_load_l) $x $y bottom
         supply $name
         head $name bottom $x {*}$output
     }
@@ -625,55 +654,62 @@ gate xl1_clk [expr {[col xl1_clk 2] + 0.5}] 3 ck 1
 set reach 0.8
 set w [expr {$size(l1_track_w) / 2.0}]; set l $size(l1_track_l)
 set x [expr {[col xl1_clk 2] + 2.0 + $reach}]
-island xl1_track_a $w $l [island_at $l $x]
+island xl1_track_a $w $l [island_at $l $x] [list diffcov $size(l1_cover)]
 set x [expr {[col xl1_track_a 2] + 2.0 * $reach}]
-island xl1_track_b $w $l [island_at $l $x]
-pair_wire xl1_track_a {-7 pre_p} {-1 l1_n} {-3 l1_p} {-5 pre_n} $reach
-pair_wire xl1_track_b {-5 pre_n} {-3 l1_p} {-1 l1_n} {-7 pre_p} $reach
+island xl1_track_b $w $l [island_at $l $x] [list diffcov $size(l1_cover)]
+pair_wire xl1_track_a {-7 pre_p} {-9 l1_n} {-3 l1_p} {-5 pre_n} $reach
+pair_wire xl1_track_b {-5 pre_n} {-3 l1_p} {-9 l1_n} {-7 pre_p} $reach
 set pre_p_x [expr {[col xl1_track_a 0] - $reach}]
-via via2 $pre_p_x [track -1]
-reach -1 pre_p $pre_p_x
+stub $pre_p_x $dev(xl1_track_a,gate) -1 pre_p ""
 dummy_poly xl1_track_a -1
 dummy_poly xl1_track_b 1
 
-# cross pair, ABBA, l1_n on the gate stub shared between the islands
+# cross pair, ABBA, l1_p on the gate stub shared between the islands
+# The shared stub drops from the gate row to track -3 and the l1_n drains
+# beside it drop to track -9, so that the two never run side by side. The
+# outer l1_n stubs cross the whole row beside the l1_p drains and stand OUTER
+# away from them.
+set outer 1.4
 set w [expr {$size(l1_cross_w) / 2.0}]; set l $size(l1_cross_l)
-set x [expr {[col xl1_track_b 2] + 2.0 * $reach + 1.0}]
-island xl1_cross_a $w $l [island_at $l $x]
+set x [expr {[col xl1_track_b 2] + $reach + 1.0 + $outer}]
+island xl1_cross_a $w $l [island_at $l $x] [list diffcov $size(l1_cover)]
 set x [expr {[col xl1_cross_a 2] + 2.0 * $reach}]
-island xl1_cross_b $w $l [island_at $l $x]
-pair_wire xl1_cross_a {-3 l1_p} {-1 l1_n} {-3 l1_p} {-1 l1_n} $reach
-pair_wire xl1_cross_b {-1 l1_n} {-3 l1_p} {-1 l1_n} {-3 l1_p} $reach
+island xl1_cross_b $w $l [island_at $l $x] [list diffcov $size(l1_cover)]
+pair_wire xl1_cross_a {-9 l1_n} {-3 l1_p} {-9 l1_n} {-3 l1_p} $outer $reach
+pair_wire xl1_cross_b {-3 l1_p} {-9 l1_n} {-3 l1_p} {-9 l1_n} $reach $outer
 dummy_poly xl1_cross_a -1
 dummy_poly xl1_cross_b 1
 strap1 2.15 {xl1_clk 0 xl1_track_a 1 xl1_track_b 1}
 strap2 1.0 {xl1_clk 2 xl1_cross_a 1 xl1_cross_b 1}
 
-low_loads l1 [col xl1_cross_a 1] [col xl1_cross_b 1] [track -5] {-1 l1_n} {-3 l1_p}
+# loads over the last l1_n stub and the shared l1_p stub, where their head
+# stubs join stubs of their own net
+low_loads l1 [expr {[col xl1_cross_b 2] + $outer}] [expr {[col xl1_cross_a 2] + $reach}] [track -5] {-9 l1_n} {-3 l1_p}
 
-# l2, with its neutralising devices after the track pair; its left gate
-# shares the last l1_p stub of the cross pair
+# l2, its track pair between its neutralising devices, so that both l1
+# outputs end at the track pair; neut_p shares the cross pair's last l1_n
+# stub and neut_n the track pair's l1_p stub
 # Under the l1 tracks the l2 outputs leave their drains downwards and run
 # below the row to the cross pair, so that no l2 wire crosses an l1 one.
-set x [expr {[col xl1_cross_b 2] + 2.0 * $reach}]
-island xl2_track $size(l2_track_w) $size(l2_track_l) [island_at $size(l2_track_l) $x]
-gate xl2_track [expr {[col xl2_track 0] - $reach}] -3 l1_p 0
-sd xl2_track 1 7 l2_track
-gate xl2_track [expr {[col xl2_track 2] + $reach}] -1 l1_n 1
-set x [expr {[col xl2_track 2] + 2.0 * $reach}]
+set x [expr {[col xl1_cross_b 2] + $outer + $reach}]
 mos xl2_neut_p nmos $size(l2_neut_w) $size(l2_neut_l) 1 [expr {$x + 0.255}] [expr {$bottom_row + $size(l2_neut_w) / 2.0}]
-gate xl2_neut_p [expr {[col xl2_neut_p 0] - $reach}] -1 l1_n
-set x [expr {[col xl2_neut_p 1] + 1.3}]
+gate xl2_neut_p [expr {[col xl2_neut_p 0] - $reach}] -9 l1_n
+set x [expr {[col xl2_neut_p 1] + 2.0 * $reach}]
+island xl2_track $size(l2_track_w) $size(l2_track_l) [island_at $size(l2_track_l) $x]
+gate xl2_track [expr {[col xl2_track 0] - $reach}] -9 l1_n 0
+sd xl2_track 1 7 l2_track
+gate xl2_track [expr {[col xl2_track 2] + $reach}] -3 l1_p 1
+set x [expr {[col xl2_track 2] + 2.0 * $reach}]
 mos xl2_neut_n nmos $size(l2_neut_w) $size(l2_neut_l) 1 [expr {$x + 0.255}] [expr {$bottom_row + $size(l2_neut_w) / 2.0}]
-gate xl2_neut_n [expr {[col xl2_neut_n 1] + $reach}] -3 l1_p
+gate xl2_neut_n [expr {[col xl2_neut_n 0] - $reach}] -3 l1_p
 set x [expr {[col xl2_neut_n 1] + 2.0 * $reach + 0.5}]
 island xl2_cross $size(l2_cross_w) $size(l2_cross_l) [island_at $size(l2_cross_l) $x]
 gate xl2_cross [expr {[col xl2_cross 0] - $reach}] -5 l2_p 0
 sd xl2_cross 0 -7 l2_n
 sd xl2_cross 2 -5 l2_p
 gate xl2_cross [expr {[col xl2_cross 2] + $reach}] -7 l2_n 1
-strap1 2.15 {xl2_track 0 xl2_neut_p 0 xl2_neut_p 1 xl2_cross 0}
-strap2 1.0 {xl2_track 2 xl2_neut_n 0 xl2_neut_n 1 xl2_cross 2}
+strap1 2.15 {xl2_neut_p 0 xl2_neut_p 1 xl2_track 2 xl2_cross 0}
+strap2 1.0 {xl2_track 0 xl2_neut_n 0 xl2_neut_n 1 xl2_cross 2}
 
 # l2 clock switches, tail and power-down switch; the cross pair's source
 # reaches its switch below the row, which frees the column above it for a

@@ -53,9 +53,9 @@ Three plan budgets are missed in the block benches and do not reach a row of the
 
 ## Slice layout
 
-The comparator slice is drawn by layout/slice.tcl from the kit's Magic device generators. It measures 159.79 um by 30 um, and slices abut at a pitch of 30 um: each slice carries its two ladder half-segments at its lower and upper edges (lad_lo and lad_hi on metal2), and vin, ck, ckb, pd, pdb, avdd and avss cross it on metal4. The preamp pair is drawn common-centroid (AABBBBAA) between two dummy fingers, and the first latch's track and cross pairs as mirrored islands (ABBA) between dummy gate stripes. signoff/slice.toml checks the slice and a stack of three abutted slices (layout/stack.py) for DRC and LVS.
+The comparator slice is drawn by layout/slice.tcl from the kit's Magic device generators. It measures 174.7 um by 30 um, and slices abut at a pitch of 30 um: each slice carries its two ladder half-segments at its lower and upper edges (lad_lo and lad_hi on metal2), and vin, ck, ckb, pd, pdb, avdd and avss cross it on metal4. The 20 um wide ladder half-segments set the width of the left column, which also holds the bias leg. The preamp pair is drawn common-centroid (AABBBBAA) between two dummy fingers, and the first latch's track and cross pairs as mirrored islands (ABBA) between dummy gate stripes. signoff/slice.toml checks the slice and a stack of three abutted slices (layout/stack.py) for DRC and LVS.
 
-The first latch's tail, power-down switch and clock switches are placed ahead of its pairs, so that its outputs run over the two pairs alone and end at the second latch's track pair. The pair sources reach the clock switches on straps below the row, and the outputs run on the two lowest tracks, 1.2 um apart with nothing between them. The loads of all three latches stand just above their output tracks and hang from the avdd rail on metal1. Under the first latch's tracks, the second latch's outputs leave their drains downwards and run below the row to its cross pair. Each first-latch output carries 5.8 to 6.5 fF of extracted wiring, 2.0 fF of it between l1_n and l1_p. The preamp loads are seven straight rsil segments each, because the generator's bent rsil does not pass LVS (doc/failures.md).
+The first latch's tail, power-down switch and clock switches are placed ahead of its pairs, so that its outputs run over the two pairs alone and end at the second latch's track pair, which stands between its two neutralising devices. The pair sources reach the clock switches on straps below the row. The diffusion contacts of both pairs cover the middle 40% of each finger, which keeps the contact columns away from most of the gate and source beside them. l1_p runs on the track above the contact columns and l1_n on a track of its own over their middle, 2.1 um lower. In the cross pair the gate stub shared by the two islands carries l1_p and drops only to l1_p's track, while the l1_n drains beside it drop only to l1_n's track, so the two never run side by side. The outer l1_n stubs stand 1.4 um from the l1_p drains. The loads of all three latches stand just above their output tracks and hang from the avdd rail on metal1, the first latch's over gate stubs of their own net. Under the first latch's tracks, the second latch's outputs leave their drains downwards and run below the row to its cross pair. Each first-latch output carries 4.8 to 4.9 fF of extracted wiring, 1.05 fF of it between l1_n and l1_p. The preamp loads are seven straight rsil segments each, because the generator's bent rsil does not pass LVS (Design failures, "Bent rsil loads not extracted").
 
 ![slice layout](doc/slice_layout.png)
 
@@ -63,14 +63,15 @@ The first latch's tail, power-down switch and clock switches are placed ahead of
 |---|---|---|---|
 | wrong decisions, 2 mV either side of the tap, six cycles | 0 | 0 | 0 |
 | wrong decisions, 0.5 mV either side of the tap | 0 | 0 | 0 |
-| first-latch regeneration time constant, extracted | 81 ps | 75 ps | 96 ps |
-| same, schematic | 63 ps | 57 ps | 75 ps |
+| first-latch regeneration time constant, extracted | 98.9 ps | 100.4 ps | 106.0 ps |
+| same, schematic | 82.4 ps | 81.6 ps | 91.6 ps |
+| bias current into the slice, in the extracted runs | 38.3 uA | 27.5 uA | 52.6 uA |
 
-These figures come from benches/slice_decision.sp, the slice alone with a 40 uA bias source and the clock through 50 ohm, run by `signoff run signoff/slice.toml` (2 mV and time constant rows) and `signoff sim signoff/slice.toml decision --corner C` with `--at small=0.5m` or `--schematic`. The extracted time constant meets the plan's 100 ps at tt and 110 ps at every corner, and signoff/slice.toml holds it to at most 110 ps. Magic's extraction of the slice holds 114 devices (90 transistors, 24 resistor segments) against 75 in the schematic. The converter benches simulate it as reduced by layout/reduce.py, with 88 devices (64 multi-finger transistors and the 24 segments) and 333 wiring capacitors.
+These figures come from benches/slice_decision.sp, the slice alone fed from locfa_bias (its other 16 outputs into diode loads) with the clock through 50 ohm, run by `signoff run signoff/slice.toml` (2 mV and time constant rows) and `signoff sim signoff/slice.toml decision --corner C` with `--at small=0.5m` or `--schematic`. The bias core is simulated as its schematic in every case. The extracted time constant meets the plan's 100 ps at tt and 110 ps at every corner, and signoff/slice.toml holds it to at most 110 ps. Note that the bias core gives the slice 38.3 uA at tt, 4% below the planned 40 uA, so the tt figure is taken at a little less tail current than planned. Magic's extraction of the slice holds 116 devices (92 transistors, 24 resistor segments) against 75 in the schematic. The converter benches simulate it as reduced by layout/reduce.py, with 88 devices (64 multi-finger transistors and the 24 segments) and 329 wiring capacitors.
 
 ## Run time
 
-The core, about 1,450 devices with the encoder in d_cosim, takes 4.8 s per clock cycle at tt on one thread (47.6 s for the 10-cycle `cycles` bench, `signoff sim signoff/locfa.toml cycles --corner tt`, schematic slices). With the extracted slices the same bench took 64.8 s of analysis on a loaded machine (load average about 9 on 8 cores). A 152-cycle ramp takes 12 minutes alone. The longest run is the ripple bench, whose three ramps run as three single-thread processes side by side, about 40 minutes while the other benches share the machine. The whole `signoff run` took 43 minutes on 8 cores (337 CPU-minutes). That `.ci/run` on a clean clone, with the tests and the encoder build, took 46 minutes.
+The core, about 1,450 devices with the encoder in d_cosim, takes 4.8 s per clock cycle at tt on one thread (47.6 s for the 10-cycle `cycles` bench, `signoff sim signoff/locfa.toml cycles --corner tt`, schematic slices). With the extracted slices the same bench took 54.4 s of analysis (load average about 6 on 8 cores). A 152-cycle ramp takes 12 minutes alone. The longest run is the ripple bench, whose three ramps run as three single-thread processes side by side, about 40 minutes while the other benches share the machine. The whole `signoff run` took 43 minutes on 8 cores (337 CPU-minutes). That `.ci/run` on a clean clone, with the tests and the encoder build, took 46 minutes.
 
 ## Using it
 

@@ -115,3 +115,22 @@ The fault now builds with `make layout-gds`, which writes the GDS and the stack 
 A preamp load drawn as one bent rsil (the generator's snake option, seven fingers of 23.57 um) failed LVS with no rsil found in the layout.
 Magic extracts the bent body with both ends on one net, 333 um long and 2 or 10 um wide. The generator also leaves Magic's units set to internal units and draws the cell offset by the current box position. The kit's KLayout rsil PCell has no bends, only rppd and rhigh do.
 The preamp loads stay seven straight segments each.
+
+## Preamp output cut from the first latch after the resize
+
+The first LVS of the resized slice found pre_p in two pieces, the preamp and its loads on one and the first latch's track-pair gates on the other.
+The track pair's fingers grew from 1.5 to 2.5 um, which lifted their gate contacts above track -1. The via that took pre_p from track -1 up to the gate stub now sat below the stub's lower end.
+pre_p now climbs on its own stub from the gate contact down to track -1.
+
+## First-latch time constant over the row at ff_hot with an ideal bias
+
+With the decision bench's ideal 40 uA bias, the resized slice read 102, 84 and 149 ps at tt, ss_cold and ff_hot (benches/slice_decision.sp, extracted), and its schematic alone read 117 ps at ff_hot against the row's 110 ps.
+The resized latch tails are sized for the current of the constant-gm bias core, which gives the slice 52.6 uA at ff_hot, 31% more than the ideal source.
+The bench now feeds the slice from locfa_bias, as the converter does, and prints the bias current. The schematic then reads 82.4, 81.6 and 91.6 ps.
+
+## First latch slow on its old wiring at the new sizes
+
+The resized pairs drawn on the old wiring regenerated with 105.8, 107.5 and 113.5 ps at tt, ss_cold and ff_hot (benches/slice_decision.sp fed from locfa_bias, extracted), against 82.4, 81.6 and 91.6 ps for the schematic. Each output carried 6.4 to 6.8 fF of wiring, 2.0 fF of it to the other output. With the ideal 40 uA source at tt, removing capacitors from the extracted netlist gave 80 ps without any wiring on the outputs and 92 ps without the coupling between them, against 102 ps with all of it.
+The fingers grew from 1.5 and 2 um to 2.5 and 3.5 um, so the output tracks, which had run above the pairs, now crossed the pairs' contact columns and sources. After the contact and load changes below, extractions of parts of the slice put 1.0 fF of the remaining 1.65 fF in the cross pair, 0.6 fF of it where each gate stub stood 0.8 um beside a drain stub of the other output, and most of the rest on the two tracks, 0.9 um apart for 13 um.
+The contact columns of both pairs now cover the middle 40% of each finger, the loads stand over gate stubs of their own net, l1_n runs on a track of its own 2.1 um below l1_p, and the cross pair's islands are mirrored so that the shared gate stub carries l1_p and drops away from the l1_n drains beside it. The second latch's track pair moves between its neutralising devices, so that both outputs end there. Each output now carries 4.8 to 4.9 fF, 1.05 fF of it to the other, and the time constant reads 98.9, 100.4 and 106.0 ps.
+Two variants were tried and dropped. Cross-coupling each island within itself, through a second gate contact under the left finger, left 1.25 fF of coupling, added 0.4 fF on the pair's source node and read 100.9 ps at tt against 100.0 ps without it. Wider gate stub spacing in the cross pair (1.2 um) lengthened both tracks and read 101.7 ps against 101.6 ps.

@@ -2,6 +2,9 @@ locfa ramp under a 50 mvpp 250 mhz square wave on avdd
 .include $ROOT/ip/locfa_core.sp
 .include $ROOT/benches/converter.inc
 
+* reltol 2e-3 is proven against a dc bisection of the same comparators
+.options reltol=2e-3
+
 * alignment 0 is the clean ramp. Alignment 1 puts the ripple edges at the falling
 * clock edges (even ns), alignment 2 puts them 100 ps before the rising sampling
 * edges (odd ns).
@@ -10,16 +13,22 @@ locfa ramp under a 50 mvpp 250 mhz square wave on avdd
 .param ripple_delay={alignment == 2 ? 0.875n : 1.975n}
 vavdd avdd 0 pulse({vdd - ripple} {vdd + ripple} {ripple_delay} 50p 50p 1.95n 4n)
 
-* the ramp bench's input
-vvin vin_src 0 pwl(0 0.78 40n 0.78 296n 1.14 304n 1.14)
+* the ramp bench's slope after a 12 ns lead-in. Thresholds are read from t[k],
+* so the ramp need not wait for data_valid.
+vvin vin_ramp 0 pwl(0 0.78 12n 0.78 268n 1.14)
+
+* a known square wave on vin, edges at the falling clock edges, which the
+* calibration reads back and which is zero here
+.param square=0
+vsquare vin_src vin_ramp pulse({-square} {square} 1.975n 50p 50p 1.95n 4n)
 
 * pd released at t = 0
 vpd pd_src 0 pwl(0 {dvdd} 100p 0)
 
 .control
 set num_threads=1
-save v(x1.tap4) v(x1.tap8) v(x1.tap12) v(vin) v(x1.ck) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(x1.xslice0.l1_p) v(x1.xslice0.l1_n) v(x1.xslice1.l1_p) v(x1.xslice1.l1_n) v(x1.xslice2.l1_p) v(x1.xslice2.l1_n) v(x1.xslice3.l1_p) v(x1.xslice3.l1_n) v(x1.xslice4.l1_p) v(x1.xslice4.l1_n) v(x1.xslice5.l1_p) v(x1.xslice5.l1_n) v(x1.xslice6.l1_p) v(x1.xslice6.l1_n) v(x1.xslice7.l1_p) v(x1.xslice7.l1_n) v(x1.xslice8.l1_p) v(x1.xslice8.l1_n) v(x1.xslice9.l1_p) v(x1.xslice9.l1_n) v(x1.xslice10.l1_p) v(x1.xslice10.l1_n) v(x1.xslice11.l1_p) v(x1.xslice11.l1_n) v(x1.xslice12.l1_p) v(x1.xslice12.l1_n) v(x1.xslice13.l1_p) v(x1.xslice13.l1_n) v(x1.xslice14.l1_p) v(x1.xslice14.l1_n) v(x1.xslice15.l1_p) v(x1.xslice15.l1_n) v(x1.xslice16.l1_p) v(x1.xslice16.l1_n)
-tran 10p 304n 0 100p
+save v(x1.tap4) v(x1.tap8) v(x1.tap12) v(vin) v(vin_src) v(vin_ramp) v(x1.ck) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(x1.xslice0.l1_p) v(x1.xslice0.l1_n) v(x1.xslice1.l1_p) v(x1.xslice1.l1_n) v(x1.xslice2.l1_p) v(x1.xslice2.l1_n) v(x1.xslice3.l1_p) v(x1.xslice3.l1_n) v(x1.xslice4.l1_p) v(x1.xslice4.l1_n) v(x1.xslice5.l1_p) v(x1.xslice5.l1_n) v(x1.xslice6.l1_p) v(x1.xslice6.l1_n) v(x1.xslice7.l1_p) v(x1.xslice7.l1_n) v(x1.xslice8.l1_p) v(x1.xslice8.l1_n) v(x1.xslice9.l1_p) v(x1.xslice9.l1_n) v(x1.xslice10.l1_p) v(x1.xslice10.l1_n) v(x1.xslice11.l1_p) v(x1.xslice11.l1_n) v(x1.xslice12.l1_p) v(x1.xslice12.l1_n) v(x1.xslice13.l1_p) v(x1.xslice13.l1_n) v(x1.xslice14.l1_p) v(x1.xslice14.l1_n) v(x1.xslice15.l1_p) v(x1.xslice15.l1_n) v(x1.xslice16.l1_p) v(x1.xslice16.l1_n)
+tran 10p 274n 0 100p
 
 * ladder taps at the start, equal in every alignment when the mismatch is
 meas tran tap4 find v(x1.tap4) at=0
@@ -30,7 +39,8 @@ let tap8_uv = 1e6 * (tap8 - 0.96)
 let tap12_uv = 1e6 * (tap12 - 1.04)
 echo "fingerprint: $&tap4_uv $&tap8_uv $&tap12_uv"
 
-let vin = v(vin)
+let square = v(vin_src) - v(vin_ramp)
+let vin = v(vin) - square
 let ck = v(x1.ck)
 let t0 = v(t0)
 let t1 = v(t1)
@@ -68,6 +78,6 @@ let l1_15 = v(x1.xslice15.l1_p) - v(x1.xslice15.l1_n)
 let l1_16 = v(x1.xslice16.l1_p) - v(x1.xslice16.l1_n)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt vin ck t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l1_8 l1_9 l1_10 l1_11 l1_12 l1_13 l1_14 l1_15 l1_16
+wrdata ramp.txt vin square ck t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 l1_0 l1_1 l1_2 l1_3 l1_4 l1_5 l1_6 l1_7 l1_8 l1_9 l1_10 l1_11 l1_12 l1_13 l1_14 l1_15 l1_16
 .endc
 .end

@@ -14,11 +14,14 @@ def clock_edges(time, clock, rising=True):
 
 
 def read_instants(sample_edges, ckd_falling, latency_cycles, margin=50e-12):
-    """For each sampling edge, the instant just before the output of that sample is replaced.
+    """Read-out instant of each sample, NaN where the record ends first.
 
-    The output for the sample taken at rising edge n changes after falling ckd edge
-    n + latency; it is read just before the falling ckd edge n + latency + 1.
+    The outputs of the sample taken at rising ck edge n appear after the falling ckd
+    edge latency_cycles later (a half-integer, 2.5 for the encoder) and are replaced
+    after the next falling ckd edge, so they are read margin before that next edge.
     """
+    if (latency_cycles - 0.5) % 1 != 0 or latency_cycles < 0.5:
+        raise RecordError(f"latency of {latency_cycles} cycles does not end on a falling ckd edge")
     period = np.median(np.diff(sample_edges))
     first = np.searchsorted(ckd_falling, sample_edges)
     valid = first < len(ckd_falling)
@@ -27,8 +30,7 @@ def read_instants(sample_edges, ckd_falling, latency_cycles, margin=50e-12):
     if np.any(valid) and not (np.nanmax(lag) < 0.5 * period and np.nanmin(lag) > -0.5 * period):
         raise RecordError("ckd falling edges do not follow the sampling clock by less than half a period")
 
-    step = int(latency_cycles + 0.5)
-    index = first + step
+    index = first + int(latency_cycles + 0.5)
     usable = index < len(ckd_falling)
     instants = np.full(len(sample_edges), np.nan)
     instants[usable] = ckd_falling[index[usable]] - margin

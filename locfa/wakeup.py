@@ -1,4 +1,8 @@
-"""Wake-up: time from the last PD release to DATA_VALID, and bad codes while it is high."""
+"""Wake-up: time from the last PD release to DATA_VALID, and bad codes while it is high.
+
+Every PD pulse after the first release must find DATA_VALID high, so that each one
+tests a valid DATA_VALID being dropped; a record in which one does not is refused.
+"""
 
 import argparse
 import sys
@@ -9,6 +13,8 @@ from .ramp import OUTPUTS, read_samples
 from .records import RecordError, crossings, read_wrdata
 from .transfer import bin_distance_lsb
 
+PULSE_LOOKBACK = 100e-12
+
 
 def analyse(columns, level=1.2):
     time = columns["time"]
@@ -16,6 +22,12 @@ def analyse(columns, level=1.2):
     if len(releases) == 0:
         raise RecordError("PD is never released")
     release = releases[-1]
+    asserted = crossings(time, columns["pdin"], 0.5 * level, rising=True)
+    asserted = asserted[asserted > releases[0]]
+    before = np.interp(asserted - PULSE_LOOKBACK, time, columns["dv"])
+    if np.any(before < 0.5 * level):
+        late = ", ".join(f"{1e9 * t:.1f}" for t in asserted[before < 0.5 * level])
+        raise RecordError(f"PD pulses at {late} ns arrive while DATA_VALID is low")
     rises = crossings(time, columns["dv"], 0.5 * level, rising=True)
     rises = rises[rises > release]
     valid_ns = 1e9 * (rises[0] - release) if len(rises) else np.inf
@@ -23,7 +35,8 @@ def analyse(columns, level=1.2):
     _, vin, code, impossible, judged = read_samples(columns, level=level)
     error = bin_distance_lsb(vin, code)
     bad = judged & ((error > 1.0) | impossible)
-    return {"valid_ns": valid_ns, "bad_codes": int(np.count_nonzero(bad)), "judged_samples": int(np.count_nonzero(judged))}
+    return {"valid_ns": valid_ns, "bad_codes": int(np.count_nonzero(bad)), "judged_samples": int(np.count_nonzero(judged)),
+            "pulses": len(asserted)}
 
 
 def main(argv=None):

@@ -3,77 +3,66 @@ import pytest
 
 from locfa import thresholds as th
 from locfa.records import RecordError
+from printed import figures
+from recordgen import LATCH_TAU, ideal_thresholds, ramp_record, write_wrdata
 
-STEP = 0.36 / 128
-GAIN = 8.0
-
-
-def ramp_samples(count=140, start=0.78):
-    return start + STEP * np.arange(count)
+OFFSETS = 0.004 * np.sin(1.7 * np.arange(17) + 0.3)
 
 
-def comparator_record(vin, thresholds_v, latch_zero=None):
-    """Decisions flip at the thresholds; the latch output crosses zero at latch_zero."""
-    thresholds_v = np.asarray(thresholds_v, dtype=float)
-    latch_zero = thresholds_v if latch_zero is None else np.asarray(latch_zero, dtype=float)
-    decisions = (vin[None, :] > thresholds_v[:, None]).astype(int)
-    latch = GAIN * (vin[None, :] - latch_zero[:, None])
-    return decisions, latch
+def estimate(thresholds_v, **options):
+    return th.parity_thresholds(*th.extract(ramp_record(thresholds_v, cycles=140, hold_cycles=6, **options)))
 
 
-def test_known_thresholds_are_recovered():
-    vin = ramp_samples()
-    true = 0.80 + 0.02 * np.arange(17) + 0.0013 * np.sin(np.arange(17))
-    decisions, latch = comparator_record(vin, true)
-    found = th.thresholds(vin, decisions, latch)
-    assert np.max(np.abs(found - true)) < 1e-5
+def test_known_thresholds_are_recovered_on_both_parities():
+    true = ideal_thresholds() + OFFSETS
+    found, fallbacks = estimate(true)
+    assert fallbacks == 0
+    assert np.max(np.abs(found - true[None, :])) < 1e-5
 
 
-def test_decision_alone_is_within_half_a_step():
-    vin = ramp_samples()
-    true = np.array([0.9012, 0.9541])
-    decisions, _ = comparator_record(vin, true)
-    found = th.thresholds(vin, decisions)
-    assert np.max(np.abs(found - true)) <= 0.5 * STEP + 1e-9
+def test_latch_that_saturates_as_tanh_is_read_within_a_tenth_of_a_millivolt():
+    true = ideal_thresholds() + OFFSETS
+    found, fallbacks = estimate(true, latch="tanh")
+    assert fallbacks == 0
+    assert np.max(np.abs(found - true[None, :])) < 1e-4
 
 
-def test_planted_cross_pair_offset_is_reported():
-    vin = ramp_samples()
-    edge_zero = np.array([0.9000])
-    offset = 0.006
-    decisions, latch = comparator_record(vin, edge_zero + offset, latch_zero=edge_zero)
-    found = th.thresholds(vin, decisions, latch)[0]
-    assert found - edge_zero[0] == pytest.approx(offset, abs=STEP)
-    assert found - edge_zero[0] > 0.5 * offset
+def test_decision_bracket_alone_is_coarser():
+    true = ideal_thresholds() + OFFSETS
+    vin, decisions, _ = th.extract(ramp_record(true, cycles=140, hold_cycles=6))
+    middles, _ = th.parity_thresholds(vin, decisions, np.zeros(decisions.shape))
+    assert np.max(np.abs(middles - true[None, :])) > 1e-3
 
 
-def test_bubble_in_decisions_keeps_the_best_step():
-    vin = ramp_samples()
-    decisions, _ = comparator_record(vin, [0.95])
-    flip = int(np.argmax(decisions[0]))
-    decisions[0, flip + 2] = 0
-    decisions[0, flip - 5] = 1
-    assert th.flip_bracket(decisions[0]) == flip
+def test_latch_zero_outside_the_bracket_falls_back_and_is_counted():
+    true = ideal_thresholds() + OFFSETS
+    zero = true.copy()
+    zero[[3, 9]] += 0.008
+    found, fallbacks = estimate(true, latch_zero=zero)
+    assert fallbacks == 4
+    assert np.max(np.abs(found[:, [3, 9]] - true[[3, 9]][None, :])) < 0.5 * 2 * 0.36 / 128 + 1e-9
+    others = [k for k in range(17) if k not in (3, 9)]
+    assert np.max(np.abs(found[:, others] - true[others][None, :])) < 1e-5
 
 
-def alternating_record(shift, swap_phase=False):
-    vin = ramp_samples(count=150)
-    true = 0.80 + 0.02 * np.arange(17)
-    clean = th.parity_thresholds(vin, *comparator_record(vin, true))
-    parity = np.arange(len(vin)) % 2
-    if swap_phase:
-        parity = 1 - parity
-    sign = np.where(parity == 0, 1.0, -1.0)
-    decisions = (vin[None, :] > (true[:, None] + shift * sign[None, :])).astype(int)
-    latch = GAIN * (vin[None, :] - true[:, None] - shift * sign[None, :])
-    return clean, th.parity_thresholds(vin, decisions, latch)
+def test_latch_zero_inside_the_bracket_moves_the_estimate():
+    true = ideal_thresholds() + OFFSETS
+    zero = true + 0.001
+    found, fallbacks = estimate(true, latch_zero=zero)
+    moved = found - true[None, :]
+    assert fallbacks <= 2
+    assert np.median(moved) == pytest.approx(0.001, abs=2e-4)
 
 
-@pytest.mark.parametrize("shift", [0.007, -0.007])
-@pytest.mark.parametrize("swap_phase", [False, True])
-def test_alternating_ripple_reads_its_full_shift(shift, swap_phase):
-    clean, rippled = alternating_record(shift, swap_phase)
-    assert th.ripple_shift(clean, rippled) == pytest.approx(0.007, abs=2e-4)
+@pytest.mark.parametrize("shifts", [(0.007, 0.002), (0.002, 0.007), (-0.007, -0.002), (-0.002, 0.007)])
+def test_parity_shifts_read_the_larger_in_either_order(shifts):
+    true = ideal_thresholds() + OFFSETS
+    clean, _ = estimate(true)
+    rippled, fallbacks = estimate(true, parity_shifts=shifts)
+    assert fallbacks == 0
+    assert (rippled - clean)[0] == pytest.approx(np.full(17, shifts[0]), abs=1e-5)
+    assert (rippled - clean)[1] == pytest.approx(np.full(17, shifts[1]), abs=1e-5)
+    assert th.ripple_shift(clean, rippled) == pytest.approx(0.007, abs=1e-5)
 
 
 def test_ripple_shift_picks_the_worst_in_either_order():
@@ -83,16 +72,94 @@ def test_ripple_shift_picks_the_worst_in_either_order():
     assert th.ripple_shift(zero, small + large) == pytest.approx(0.004)
     assert th.ripple_shift(small + large, zero) == pytest.approx(0.004)
     assert th.ripple_shift(zero, -large) == pytest.approx(0.004)
+    assert th.ripple_shift(zero, small - large) == pytest.approx(0.004)
+
+
+def test_bubble_in_decisions_keeps_the_best_step():
+    decisions = np.array([0] * 20 + [1] * 20)
+    decisions[22] = 0
+    decisions[15] = 1
+    assert th.flip_bracket(decisions) == 20
+    assert th.flip_bracket(decisions[::-1][::-1]) == 20
+
+
+def test_threshold_interpolates_the_imbalance():
+    vin = np.array([0.90, 0.91, 0.92, 0.93])
+    found, fell_back = th.threshold(vin, [0, 0, 1, 1], np.array([-3.0, -1.0, 3.0, 5.0]))
+    assert not fell_back
+    assert found == pytest.approx(0.9125)
+    found, fell_back = th.threshold(vin, [0, 0, 1, 1], np.array([-3.0, -3.0, 1.0, 5.0]))
+    assert found == pytest.approx(0.9175)
+
+
+def test_imbalance_of_the_wrong_sign_falls_back():
+    vin = np.array([0.90, 0.91, 0.92, 0.93])
+    found, fell_back = th.threshold(vin, [0, 0, 1, 1], np.array([-3.0, 1.0, 3.0, 5.0]))
+    assert fell_back and found == pytest.approx(0.915)
+    found, fell_back = th.threshold(vin, [0, 0, 1, 1], np.array([-3.0, -2.0, -1.0, 5.0]))
+    assert fell_back and found == pytest.approx(0.915)
+
+
+def test_crossing_time_of_an_exponential():
+    time = np.arange(0.0, 1e-9, 10e-12)
+    latch = -0.01 * np.exp(time / LATCH_TAU)
+    crossing = th.crossing_times(time, latch, np.array([0.0]), 0.5e-9, 0.08)
+    assert crossing[0] == pytest.approx(LATCH_TAU * np.log(8.0), abs=1e-14)
+
+
+def test_imbalance_and_tau_of_exponential_growth():
+    time = np.arange(0.0, 8e-9, 5e-12)
+    edges = np.array([0.5e-9, 2.5e-9, 4.5e-9, 6.5e-9])
+    starts = np.array([0.02, -0.005, 0.04, -0.03])
+    latch = np.zeros_like(time)
+    for edge, start in zip(edges, starts):
+        inside = (time >= edge) & (time < edge + 1e-9)
+        latch[inside] = np.clip(start * np.exp((time[inside] - edge) / 60e-12), -0.45, 0.45)
+    imbalance, tau = th.imbalances(time, latch, edges, 1e-9)
+    assert tau == pytest.approx(60e-12, rel=1e-3)
+    assert imbalance == pytest.approx(starts / th.LOW_LEVEL, rel=2e-3)
+
+
+def test_latch_that_never_regenerates_fails():
+    columns = ramp_record(ideal_thresholds(), cycles=60, hold_cycles=4, ramp_cycles=50)
+    columns["l1_5"][:] = 0.01
+    with pytest.raises(RecordError):
+        th.extract(columns)
+
+
+def test_missing_first_latch_column_fails(tmp_path):
+    columns = ramp_record(ideal_thresholds(), cycles=60, hold_cycles=4, ramp_cycles=50)
+    del columns["l1_16"]
+    with pytest.raises(RecordError):
+        th.extract(columns)
+    path = write_wrdata(tmp_path / "ramp.txt", columns)
+    assert th.main([str(path)]) == 2
 
 
 def test_decision_that_never_flips_fails():
     with pytest.raises(RecordError):
         th.flip_bracket(np.zeros(20, dtype=int))
+    with pytest.raises(RecordError):
+        th.flip_bracket(np.ones(20, dtype=int))
 
 
 def test_shape_mismatch_fails():
     with pytest.raises(RecordError):
         th.ripple_shift(np.zeros((2, 17)), np.zeros((2, 16)))
+    with pytest.raises(RecordError):
+        th.parity_thresholds(np.zeros(10), np.zeros((17, 10)), np.zeros((17, 9)))
+
+
+def test_command_prints_every_threshold(tmp_path, capsys):
+    true = ideal_thresholds() + OFFSETS
+    path = write_wrdata(tmp_path / "ramp.txt", ramp_record(true, cycles=140, hold_cycles=6))
+    assert th.main([str(path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert len(printed) == 35
+    assert printed["fallback_brackets"] == 0
+    for k in range(17):
+        assert printed[f"threshold_even_{k}_mv"] == pytest.approx(1e3 * true[k], abs=0.002)
+        assert printed[f"threshold_odd_{k}_mv"] == pytest.approx(1e3 * true[k], abs=0.002)
 
 
 def test_missing_record_fails(tmp_path):

@@ -10,8 +10,10 @@ TB_BUILD := build/tb
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 RAMP_RUN  := build/signoff/locfa.sim.ramp/spec/ramp/tt
+RAMP_TABLE := $(RAMP_RUN)/ramp_codes.txt
+CALIBRATION_RUN := build/signoff/locfa.calibration.sim.calibration/spec/calibration
 
-.PHONY: all deps cosim tb tb-encoder tb-reset test ramp signoff clean
+.PHONY: all deps cosim tb tb-encoder tb-reset test ramp ramp-plot calibration signoff clean
 
 all: cosim tb
 
@@ -23,10 +25,27 @@ deps:
 test: deps cosim tb
 	$(PYTHON) -m pytest -q tests
 
-# the ramp at the typical corner, its codes and its plot
+# the ramp at the typical corner, about 12 minutes of one core, with its progress,
+# its judged codes and a plot under build/
 ramp: deps cosim
-	$(SIGNOFF) sim signoff/locfa.toml ramp --corner tt
-	$(PYTHON) -m locfa.plot $(RAMP_RUN)/ramp_codes.txt doc/ramp_tt.png --title "ramp, schematic, tt"
+	@echo "ramp at tt: 152 cycles of the whole converter, about 12 minutes"
+	$(PYTHON) -m locfa.watch --log $(RAMP_RUN)/run.log -- $(SIGNOFF) sim signoff/locfa.toml ramp --corner tt
+	$(PYTHON) -m locfa.plot $(RAMP_TABLE) build/ramp_tt.png --title "ramp, schematic, tt"
+	@echo "plot written to build/ramp_tt.png"
+
+$(RAMP_TABLE):
+	$(MAKE) ramp
+
+# the committed plot, from the last ramp run
+ramp-plot: $(RAMP_TABLE)
+	$(PYTHON) -m locfa.plot $(RAMP_TABLE) doc/ramp_tt.png --title "ramp, schematic, tt" > /dev/null
+
+# threshold estimator against dc bisections of both ripple seeds at tt, outside
+# CI: about 270 CPU-minutes on three cores
+calibration: deps cosim
+	$(PYTHON) -m locfa.watch --prefix calibration --log $(CALIBRATION_RUN)/tt_sample_1/command.log \
+		--log $(CALIBRATION_RUN)/tt_sample_2/command.log \
+		-- $(SIGNOFF) sim calibration/locfa.calibration.toml calibration --corner tt --samples 2
 
 # every configuration, as CI runs it
 signoff: cosim

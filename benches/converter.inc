@@ -4,7 +4,9 @@
 .param period=2n
 
 * klu and a wider truncation tolerance for the event-driven encoder cut the run
-* time four times; thresholds are checked against the offset bench at reltol 1e-4
+* time four times. The ramp's thresholds at these settings are compared with a dc
+* bisection of the same comparators by make calibration. reltol 2e-3 stopped two
+* of two ramps with 'timestep too small', so it is not used.
 .options klu method=trap reltol=1e-3 xtrtol=7
 
 * shared 0.5 ohm bench ground, dvdd

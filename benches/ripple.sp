@@ -2,9 +2,6 @@ locfa ramp under a 50 mvpp 250 mhz square wave on avdd
 .include $ROOT/ip/locfa_core.sp
 .include $ROOT/benches/converter.inc
 
-* reltol 2e-3 is proven against a dc bisection of the same comparators
-.options reltol=2e-3
-
 * alignment 0 is the clean ramp. Alignment 1 puts the ripple edges at the falling
 * clock edges (even ns), alignment 2 puts them 100 ps before the rising sampling
 * edges (odd ns).
@@ -17,10 +14,10 @@ vavdd avdd 0 pulse({vdd - ripple} {vdd + ripple} {ripple_delay} 50p 50p 1.95n 4n
 * so the ramp need not wait for data_valid.
 vvin vin_ramp 0 pwl(0 0.78 12n 0.78 268n 1.14)
 
-* a known square wave on vin, edges at the falling clock edges, which the
-* calibration reads back and which is zero here
+* a known square wave on vin, which the calibration reads back and which is zero
+* here. Its edges are the falling clock edges, so that it adds no breakpoint.
 .param square=0
-vsquare vin_src vin_ramp pulse({-square} {square} 1.975n 50p 50p 1.95n 4n)
+vsquare vin_src vin_ramp pulse({-square} {square} {period - 30p} 60p 60p {period - 60p} {2 * period})
 
 * pd released at t = 0
 vpd pd_src 0 pwl(0 {dvdd} 100p 0)

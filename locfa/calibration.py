@@ -177,6 +177,8 @@ def main(argv=None):
     parser.add_argument("--extra", action="append", default=[], type=lambda text: tuple(text.split("=", 1)),
                         help="NAME=DECK, another clean ramp judged against the same bisections")
     parser.add_argument("--analyse-only", action="store_true", help="read the runs already in SIGNOFF_DIR")
+    parser.add_argument("--only", type=lambda text: text.split(","), default=None,
+                        help="run only these runs, then read them all, to repeat one that failed")
     parser.add_argument("--table", help="write the thresholds of every comparator here")
     arguments = parser.parse_args(argv)
     try:
@@ -185,9 +187,14 @@ def main(argv=None):
         seed = os.environ.get("SIGNOFF_SEED", "?")
         if not arguments.analyse_only:
             decks = jobs(arguments, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+            if arguments.only:
+                unknown = set(arguments.only) - set(decks)
+                if unknown:
+                    raise RecordError(f"no runs named {', '.join(sorted(unknown))}")
+                decks = {name: text for name, text in decks.items() if name in arguments.only}
             cpu, statuses = run_decks(decks, folder, Path.cwd(), os.environ.get("PDK_ROOT", "/opt/pdk"),
                                       slots=Path.cwd() / "build" / "slots", note=f"calibration, seed {seed}")
-            with open(Path(folder) / "cpu.txt", "w") as handle:
+            with open(Path(folder) / "cpu.txt", "a") as handle:
                 for name, seconds in cpu.items():
                     handle.write(f"{name} {seconds:.1f}\n")
             check_runs(folder, statuses)

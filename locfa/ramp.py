@@ -38,7 +38,7 @@ def extended_codes(bits, unr, ovr):
     """Extended code from CODE, UNR and OVR; an impossible combination gives None."""
     value = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3]
     codes = np.where(unr == 1, -1, np.where(ovr == 1, 16, value))
-    impossible = (unr & ovr) | (unr & (value != 0)) | (ovr & (value != 15))
+    impossible = (unr & (value != 0)) | (ovr & (value != 15))
     return codes, impossible.astype(bool)
 
 

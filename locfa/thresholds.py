@@ -2,13 +2,11 @@
 
 A threshold is bracketed by the two samples between which the comparator's decision
 flips, then placed inside that bracket by the first latch's imbalance at each of the
-two samples. The imbalance is read from the regeneration itself: while the latch
-grows as exp(t / tau), the time at which its differential output crosses a fixed
-level gives the imbalance at the sampling edge, offsets of the cross-coupled pair
-included, without the compression that a reading at a fixed time suffers near the
-rails. A bracket across which the latch does not change sign falls back to its
-middle; such brackets are counted, and a ramp with more than MAX_FALLBACKS of them
-is refused.
+two samples. The imbalance is read from the regeneration itself, from the times at
+which the latch's differential output crosses two levels, so that neither the
+compression near the rails nor the cross-coupled pair's own offset bends it. A
+bracket across which the latch does not change sign falls back to its middle; such
+brackets are counted, and a ramp with more than MAX_FALLBACKS of them is refused.
 """
 
 import argparse
@@ -22,8 +20,9 @@ from .transfer import COMPARATORS
 
 DECISION_READ_CYCLES = 2
 READ_MARGIN = 50e-12
-LOW_LEVEL = 0.08
-HIGH_LEVEL = 0.16
+LOW_SHARE = 0.18
+HIGH_SHARE = 0.55
+MINIMUM_GROWTH = 10
 MAX_FALLBACKS = 2
 REQUIRED = (("time", "vin", "ck") + tuple(f"t{k}" for k in range(COMPARATORS))
             + tuple(f"l1_{k}" for k in range(COMPARATORS)))
@@ -51,8 +50,7 @@ def threshold(vin, decisions, imbalance):
     below, above = imbalance[b - 1], imbalance[b]
     if not (below <= 0.0 <= above) or below == above:
         return 0.5 * (low + high), True
-    estimate = low + (high - low) * (-below) / (above - below)
-    return float(np.clip(estimate, low, high)), False
+    return float(low + (high - low) * (-below) / (above - below)), False
 
 
 def parity_thresholds(vin, decisions, imbalance):
@@ -87,6 +85,8 @@ def crossing_times(time, signal, edges, window, level):
     """
     magnitude = np.abs(signal)
     above = np.flatnonzero(magnitude >= level)
+    if len(above) == 0:
+        return np.full(len(edges), np.nan)
     starts = np.searchsorted(time, edges)
     stops = np.searchsorted(time, edges + window)
     candidate = np.searchsorted(above, starts)
@@ -105,24 +105,47 @@ def crossing_times(time, signal, edges, window, level):
     return result
 
 
-def imbalances(time, latch, edges, window, low=LOW_LEVEL, high=HIGH_LEVEL):
-    """Signed first-latch imbalance of each sample, in units of low at the sampling edge.
+def imbalances(time, latches, edges, window, tau=None):
+    """Signed first-latch imbalance of every comparator and sample, and the regeneration tau.
 
-    tau is the median growth time between the two levels over the samples that start
-    below the low level. A sample that never reaches the low level is taken as
-    balanced.
+    Each sample's output crosses LOW_SHARE and HIGH_SHARE of the latch's swing at t1
+    and t2. Growing as u exp(t / tau) - c, where c is the cross-coupled pair's own
+    offset, it gives u = (high - low) / (exp(t2 / tau) - exp(t1 / tau)) whatever c is.
+    Unless given, tau is the median growth time from the low level to twice that level
+    over samples that start below half the low level, common to the record. The swing
+    is the median output at the end of the regeneration window.
     """
-    t_low = crossing_times(time, latch, edges, window, low)
-    t_high = crossing_times(time, latch, edges, window, high)
-    start = np.abs(np.interp(edges, time, latch))
-    growing = np.isfinite(t_low) & np.isfinite(t_high) & (start < low) & (t_high > t_low)
-    if np.count_nonzero(growing) < 3:
-        raise RecordError("the first latch regenerates through both levels on fewer than three samples")
-    tau = float(np.median((t_high[growing] - t_low[growing]) / np.log(high / low)))
-    sign = np.sign(np.interp(np.where(np.isfinite(t_high), edges + np.nan_to_num(t_high), edges + window),
-                             time, latch))
-    size = np.where(np.isfinite(t_low), np.exp(-np.nan_to_num(t_low) / tau), 0.0)
-    return sign * size, tau
+    ends = np.array([np.interp(edges + 0.9 * window, time, latch) for latch in latches])
+    swing = float(np.median(np.abs(ends)))
+    if swing < 0.05:
+        raise RecordError(f"the first latch swings only {1e3 * swing:.0f} mV")
+    low, high = LOW_SHARE * swing, HIGH_SHARE * swing
+
+    growth = []
+    crossings_low, crossings_high = [], []
+    for k, latch in enumerate(latches):
+        first = crossing_times(time, latch, edges, window, low)
+        second = crossing_times(time, latch, edges, window, high)
+        double = crossing_times(time, latch, edges, window, 2 * low)
+        start = np.abs(np.interp(edges, time, latch))
+        clean = np.isfinite(first) & np.isfinite(double) & (start < 0.5 * low) & (double > first)
+        growth.extend((double[clean] - first[clean]) / np.log(2.0))
+        if np.count_nonzero(np.isfinite(second)) < 0.5 * len(edges):
+            raise RecordError(f"first latch {k} reaches {1e3 * high:.0f} mV on fewer than half its samples")
+        crossings_low.append(first)
+        crossings_high.append(second)
+    if tau is None:
+        if len(growth) < MINIMUM_GROWTH:
+            raise RecordError(f"the first latch regenerates cleanly on {len(growth)} samples, "
+                              f"fewer than {MINIMUM_GROWTH}")
+        tau = float(np.median(growth))
+
+    result = np.zeros((len(latches), len(edges)))
+    for k, (first, second) in enumerate(zip(crossings_low, crossings_high)):
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+            size = (high - low) / (np.exp(second / tau) - np.exp(first / tau))
+        result[k] = np.where(np.isfinite(size) & (size > 0), np.sign(ends[k]) * size, 0.0)
+    return result, tau
 
 
 def extract(columns, comparators=COMPARATORS):
@@ -146,7 +169,7 @@ def extract(columns, comparators=COMPARATORS):
     vin = np.interp(edges, time, columns["vin"])
     level = 0.5 * (np.min(columns["ck"]) + np.max(columns["ck"]))
     decisions = np.array([np.interp(read, time, columns[f"t{k}"]) > level for k in range(comparators)]).astype(int)
-    imbalance = np.array([imbalances(time, columns[f"l1_{k}"], edges, half_period)[0] for k in range(comparators)])
+    imbalance, _ = imbalances(time, [columns[f"l1_{k}"] for k in range(comparators)], edges, half_period)
     return vin, decisions, imbalance
 
 

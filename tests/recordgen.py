@@ -53,7 +53,8 @@ def encode(decisions):
 
 def ramp_record(thresholds_v, cycles=152, hold_cycles=20, ramp_cycles=128, valid_cycle=16,
                 ckd_lag=CKD_LAG, latency_cycles=LATENCY_CYCLES, v_start=0.78, v_stop=1.14,
-                parity_shifts=(0.0, 0.0), levels=None, wake=None, latch_zero=None, latch="exponential"):
+                parity_shifts=(0.0, 0.0), levels=None, wake=None, latch_zero=None, latch="exponential",
+                decision_delay=DECISION_DELAY):
     """Clock, ckd, vin, t[k], first-latch outputs and registered outputs of a converter.
 
     parity_shifts moves every threshold on even and on odd samples. levels, one per
@@ -115,7 +116,7 @@ def ramp_record(thresholds_v, cycles=152, hold_cycles=20, ramp_cycles=128, valid
 
     zero = per_sample if latch_zero is None else np.asarray(latch_zero, dtype=float)[None, :] + shift[:, None]
     for k in range(len(thresholds_v)):
-        columns[f"t{k}"] = steps(time, edges + PERIOD + DECISION_DELAY, HIGH * decisions[:, k])
+        columns[f"t{k}"] = steps(time, edges + PERIOD + decision_delay, HIGH * decisions[:, k])
         columns[f"l1_{k}"] = first_latch(time, vin, edges, zero[:, k], latch)
     columns.update(time=time, vin=vin, ck=ck, ckd=ckd, pdin=pdin)
     return columns

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from locfa import ramp
-from locfa.records import RecordError, read_wrdata
+from locfa.records import RecordError, logic_level, read_wrdata
 from locfa.sampling import read_instants
 from locfa.transfer import bin_distance_lsb, ideal_code
 from printed import figures
@@ -234,3 +234,21 @@ def test_time_that_does_not_increase_fails(tmp_path):
     path = write_wrdata(tmp_path / "ramp.txt", columns)
     with pytest.raises(RecordError, match="time"):
         read_wrdata(path)
+
+
+def test_impossible_samples_do_not_count_as_seen_codes():
+    columns = ramp_record(ideal_thresholds())
+    unr = columns["unr"] > 0.5 * HIGH
+    columns["code1"][unr] = HIGH
+    result = ramp.analyse(columns)
+    assert result.missing_codes == 1
+    assert result.code_error_lsb == 18
+
+
+@pytest.mark.parametrize("share, level", [(0.25, 0), (0.35, None), (0.65, None), (0.75, 1)])
+def test_logic_levels_on_both_sides(share, level):
+    if level is None:
+        with pytest.raises(RecordError):
+            logic_level(np.array([0.0, share * HIGH]), HIGH)
+    else:
+        assert logic_level(np.array([share * HIGH]), HIGH).tolist() == [level]

@@ -88,6 +88,26 @@ def test_fallbacks_are_counted_and_refused_above_the_limit(tmp_path, comparators
             ripple.shifts(tmp_path)
 
 
+def test_one_fallback_above_the_limit_is_refused(tmp_path, monkeypatch):
+    write_ripple_folder(tmp_path, (0.001, 0.0), (0.0, 0.001), fallback_comparators=(4,))
+    monkeypatch.setattr(ripple, "MAX_FALLBACKS", 1)
+    with pytest.raises(RecordError, match="fell back"):
+        ripple.shifts(tmp_path)
+
+
+def test_clean_parity_difference_of_either_sign(tmp_path):
+    for shifts, name in (((-0.002, 0.001), "negative"), ((0.001, -0.002), "positive")):
+        folder = tmp_path / name
+        folder.mkdir()
+        for run, text in (("clean", record_text(shifts)), ("falling", record_text()), ("rising", record_text())):
+            (folder / run).mkdir()
+            (folder / run / "ramp.txt").write_text(text)
+            (folder / run / "run.log").write_text(f"fingerprint: {PRINT}\n")
+        result = ripple.shifts(folder)
+        assert result["clean_parity"] == pytest.approx(0.003, abs=1e-5)
+        assert result["falling"] == pytest.approx(0.002, abs=1e-5)
+
+
 def test_ripple_with_a_missing_record_fails(tmp_path, monkeypatch):
     write_ripple_folder(tmp_path, (0.001, 0.0), (0.0, 0.001))
     (tmp_path / "rising" / "ramp.txt").unlink()

@@ -20,6 +20,14 @@ def test_known_thresholds_are_recovered_on_both_parities():
     assert np.max(np.abs(found - true[None, :])) < 1e-5
 
 
+@pytest.mark.parametrize("delay", [20e-12, 0.9e-9])
+def test_decisions_are_read_before_the_rising_edge_that_replaces_them(delay):
+    true = ideal_thresholds() + OFFSETS
+    found, fallbacks = estimate(true, decision_delay=delay)
+    assert fallbacks == 0
+    assert np.max(np.abs(found - true[None, :])) < 1e-5
+
+
 def test_latch_that_saturates_as_tanh_is_read_within_a_tenth_of_a_millivolt():
     true = ideal_thresholds() + OFFSETS
     found, fallbacks = estimate(true, latch="tanh")
@@ -80,7 +88,6 @@ def test_bubble_in_decisions_keeps_the_best_step():
     decisions[22] = 0
     decisions[15] = 1
     assert th.flip_bracket(decisions) == 20
-    assert th.flip_bracket(decisions[::-1][::-1]) == 20
 
 
 def test_threshold_interpolates_the_imbalance():
@@ -103,21 +110,50 @@ def test_imbalance_of_the_wrong_sign_falls_back():
 def test_crossing_time_of_an_exponential():
     time = np.arange(0.0, 1e-9, 10e-12)
     latch = -0.01 * np.exp(time / LATCH_TAU)
-    crossing = th.crossing_times(time, latch, np.array([0.0]), 0.5e-9, 0.08)
+    crossing = th.crossing_times(time, latch, np.array([0.0, 0.5e-9]), 0.5e-9, 0.08)
     assert crossing[0] == pytest.approx(LATCH_TAU * np.log(8.0), abs=1e-14)
+    assert crossing[1] == 0.0
+    assert np.isnan(th.crossing_times(time, latch, np.array([0.0]), 0.1e-9, 0.08)[0])
 
 
-def test_imbalance_and_tau_of_exponential_growth():
-    time = np.arange(0.0, 8e-9, 5e-12)
-    edges = np.array([0.5e-9, 2.5e-9, 4.5e-9, 6.5e-9])
-    starts = np.array([0.02, -0.005, 0.04, -0.03])
+def growing_latch(starts, offset=0.0, tau=60e-12, swing=0.45):
+    """Latch outputs that grow as (start + offset) exp(t / tau) - offset after each edge."""
+    time = np.arange(0.0, 2e-9 * (len(starts) + 1), 5e-12)
+    edges = 0.5e-9 + 2e-9 * np.arange(len(starts))
     latch = np.zeros_like(time)
     for edge, start in zip(edges, starts):
         inside = (time >= edge) & (time < edge + 1e-9)
-        latch[inside] = np.clip(start * np.exp((time[inside] - edge) / 60e-12), -0.45, 0.45)
-    imbalance, tau = th.imbalances(time, latch, edges, 1e-9)
-    assert tau == pytest.approx(60e-12, rel=1e-3)
-    assert imbalance == pytest.approx(starts / th.LOW_LEVEL, rel=2e-3)
+        grown = (start + offset) * np.exp((time[inside] - edge) / tau) - offset
+        latch[inside] = np.clip(grown, -swing, swing)
+    return time, latch, edges
+
+
+STARTS = np.array([0.02, -0.005, 0.03, -0.03, 0.011, -0.017, 0.006, -0.024, 0.015, -0.009, 0.027, -0.002])
+
+
+def test_imbalance_and_tau_of_exponential_growth():
+    time, latch, edges = growing_latch(STARTS)
+    imbalance, tau = th.imbalances(time, [latch], edges, 1e-9)
+    assert tau == pytest.approx(60e-12, rel=2e-3)
+    assert imbalance[0] == pytest.approx(STARTS, rel=5e-3)
+
+
+def test_imbalance_ignores_the_cross_pair_offset():
+    time, latch, edges = growing_latch(STARTS, offset=0.004)
+    imbalance, _ = th.imbalances(time, [latch], edges, 1e-9, tau=60e-12)
+    assert imbalance[0] == pytest.approx(STARTS + 0.004, rel=2e-3)
+
+
+def test_too_few_clean_regenerations_fail():
+    time, latch, edges = growing_latch(STARTS[:4])
+    with pytest.raises(RecordError):
+        th.imbalances(time, [latch], edges, 1e-9)
+
+
+def test_latch_without_swing_fails():
+    time, latch, edges = growing_latch(STARTS, swing=0.03)
+    with pytest.raises(RecordError):
+        th.imbalances(time, [latch], edges, 1e-9)
 
 
 def test_latch_that_never_regenerates_fails():

@@ -67,11 +67,21 @@ def test_code_three_quarters_of_an_lsb_off_is_not_bad():
     assert result["bad_codes"] == 0
 
 
-def test_impossible_flags_are_bad():
-    columns = ramp_record(ideal_thresholds(), cycles=140, levels=mid_bin_levels(140, np.full(140, 7)), wake=WAKE[:1])
+def test_impossible_flags_are_bad_even_within_one_lsb():
+    columns = ramp_record(ideal_thresholds(), cycles=140, levels=mid_bin_levels(140, np.full(140, 0)), wake=WAKE[:1])
     window = (columns["time"] > 150e-9) & (columns["time"] < 152e-9)
     columns["unr"][window] = HIGH
+    columns["code0"][window] = HIGH
     assert wakeup.analyse(columns)["bad_codes"] == 1
+    columns["code0"][window] = 0.0
+    assert wakeup.analyse(columns)["bad_codes"] == 0
+
+
+def test_a_later_data_valid_glitch_does_not_move_the_wakeup_time():
+    columns = ramp_record(ideal_thresholds(), cycles=140, levels=mid_bin_levels(140), wake=WAKE)
+    glitch = (columns["time"] > 262e-9) & (columns["time"] < 263e-9)
+    columns["dv"][glitch] = 0.0
+    assert wakeup.analyse(columns)["valid_ns"] == pytest.approx(33.0, abs=0.02)
 
 
 def test_bad_codes_while_data_valid_is_low_are_not_counted():

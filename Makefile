@@ -25,10 +25,10 @@ deps:
 test: deps cosim tb
 	$(PYTHON) -m pytest -q tests
 
-# the ramp at the typical corner, about 12 minutes of one core, with its progress,
+# the ramp at the typical corner, 12 to 16 minutes of one core, with its progress,
 # its judged codes and a plot under build/
 ramp: deps cosim
-	@echo "ramp at tt: 152 cycles of the whole converter, about 12 minutes"
+	@echo "ramp at tt: 152 cycles of the whole converter, 12 to 16 minutes of one core"
 	$(PYTHON) -m locfa.watch --log $(RAMP_RUN)/run.log -- $(SIGNOFF) sim signoff/locfa.toml ramp --corner tt
 	$(PYTHON) -m locfa.plot $(RAMP_TABLE) build/ramp_tt.png --title "ramp, schematic, tt"
 	@echo "plot written to build/ramp_tt.png"
@@ -41,7 +41,7 @@ ramp-plot: $(RAMP_TABLE)
 	$(PYTHON) -m locfa.plot $(RAMP_TABLE) doc/ramp_tt.png --title "ramp, schematic, tt" > /dev/null
 
 # threshold estimator against dc bisections of both ripple seeds at tt, outside
-# CI: about 270 CPU-minutes on three cores
+# CI: about 280 CPU-minutes, 95 minutes on three cores
 calibration: deps cosim
 	$(PYTHON) -m locfa.watch --prefix calibration --log $(CALIBRATION_RUN)/tt_sample_1/command.log \
 		--log $(CALIBRATION_RUN)/tt_sample_2/command.log \

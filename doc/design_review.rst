@@ -21,12 +21,12 @@ The plan was reviewed before design work by reading it against the specification
      - Thresholds read from L1's output at the sampling edge miss the cross-coupled pair's offset, so a comparator of 5.3 mV sigma can read 3 to 5 mV.
      - serious
      - Offset from a DC bisection of VIN on t[k]. Ramp thresholds from the decision flip, refined a fixed time into regeneration and never moved outside the decision's bracket.
-     - Offset bench (bisection on the decision), 4.01 mV sigma over 40 seeds at tt. Test ``test_planted_cross_pair_offset_is_reported``. The ramp estimator reads L1 250 ps into regeneration, after a first reading at 100 ps put clean even and odd thresholds 5 mV apart. Not yet: the calibration of the ramp estimator against a bisection of the same comparator and seed.
+     - Offset bench (bisection on the decision), 4.01 mV sigma over 40 seeds at tt. The ramp estimator times the first latch's regeneration through two levels, which leaves out the cross-coupled pair's own offset (test ``test_imbalance_ignores_the_cross_pair_offset``), and falls back to the bracket's middle when the latch disagrees with the decision (``test_latch_zero_outside_the_bracket_falls_back_and_is_counted``). ``make calibration`` compares it with a DC bisection of all 17 comparators of both ripple seeds at tt (see Threshold calibration). Not yet: the calibration at ss_cold and ff_hot.
    * - 3
      - A fit over all samples of a ramp under a two-period ripple averages +7 / -7 mV to nothing and passes a failing seed.
      - serious
      - Thresholds on even and odd sampling edges apart, for the clean and each rippled ramp; the figure is the largest shift over parities, alignments and comparators.
-     - Tests ``test_alternating_ripple_reads_its_full_shift`` (both signs, both phases) and ``test_ripple_reports_the_worse_alignment``.
+     - Tests ``test_parity_shifts_read_the_larger_in_either_order`` (unequal shifts on even and odd samples, +7 and +2 mV, +2 and +7 mV, -7 and -2 mV, -2 and +7 mV, each read as 7 mV) and ``test_command_prints_the_worse_alignment_and_parity`` (the command's shift_mv with the worse alignment first and second).
    * - 4
      - At ff_hot a start-up that fights the PD clamps, or a clock first stage left switching, each draws 10 to 19 uA of a 20 uA budget.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading it against the specification
      - A 120 ps PD pulse can drop the core into its zero state, yet is shorter than the slow library's 170 ps reset pulse, so DATA_VALID stays high over bad codes.
      - serious
      - One conditioned PD net from a Schmitt input and a stretcher of at least 1 ns feeds every PD consumer.
-     - Wake-up bench with PD pulses of 50, 120 and 300 ps (bad_codes).
+     - Wake-up bench with PD pulses of 50, 120 and 300 ps 40 ns apart, so that each finds DATA_VALID high, and bad_codes while DATA_VALID is high. The measurement refuses a record in which a pulse finds DATA_VALID low (``test_pulse_while_data_valid_is_low_is_refused``). At tt every pulse dropped DATA_VALID and no code was bad.
    * - 8
      - The extracted core is about 1,000 devices. Three ramps per ripple run pass a 30-minute run limit, and CI comes to about 50 minutes before faults.
      - serious
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reading it against the specification
    * - A
      - ngspice applies alterparam only after a reset, and a reset draws the mismatch again, so each bisection step tests another comparator and 40 seeds of 7 mV read about 4.5 mV.
      - serious
-     - VIN is stepped by ``alter`` on its source, without a reset. The deck repeats its first input after the last step and the measurement fails unless the preamp output is the same to 1 uV.
-     - Offset bench and its measurement (``test_changed_mismatch_fails``). Every one of the 40 seeds repeated its first input after the search with the same preamp output.
+     - VIN is stepped by ``alter`` on its source, without a reset. The deck repeats its first input after the last step and logs the preamp's differential output 17.5 ns into each step. The measurement fails when the two readings differ by more than 1 uV.
+     - Offset bench and its measurement. ``test_fingerprint_tolerance_on_both_sides`` passes a change of 0.5 uV and fails one of 2 uV, of either sign. Every one of the 40 seeds of the last whole run passed this check.
    * - B
      - With the ripple edges at the falling clock edges the preamp has settled for nine time constants before each sample, so the coupling of a supply step into the taps just before sampling is never seen.
      - serious

@@ -61,7 +61,9 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, th
 
 | Command | What it does |
 |---|---|
-| `make ramp` | installs the Python packages, builds the encoder library, runs the ramp at tt, prints each judged code against VIN and writes `doc/ramp_tt.png` |
+| `make ramp` | installs the Python packages, builds the encoder library, runs the ramp at tt (12 to 16 minutes, with its progress every 16 ns of simulated time), prints each judged code against VIN and writes `build/ramp_tt.png` |
+| `make ramp-plot` | writes the committed plot `doc/ramp_tt.png` from the last ramp run, running the ramp first if there is none |
+| `make calibration` | compares the ripple bench's threshold estimator with DC bisections of all 17 comparators at tt, on both ripple seeds, outside CI (about 280 CPU-minutes, 95 minutes on three cores) |
 | `make test` | installs the Python packages, builds the encoder library, runs the logic benches and the tests of the measurement code |
 | `make signoff` | runs `signoff run` on every configuration in signoff/, as CI does |
 

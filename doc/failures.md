@@ -55,4 +55,21 @@ The ripple bench starts its three ramps as three single-thread ngspice processes
 
 The first whole run missed the ripple row at every corner and seed, 6.4 to 7.2 mV. The clean ramp alone, with no ripple, gave even and odd thresholds up to 5 mV apart, so most of that figure was the estimator's own error.
 The first latch was read 100 ps into regeneration, where the offsets of its cross-coupled pair and of the later stages have not yet acted. In 4 of the 34 parity brackets of a clean ramp the latch output did not change sign across the bracket, and the estimate fell back to the bracket's middle, up to 2.8 mV off.
-The latch is now read 250 ps into regeneration (2.5 time constants at the slowest corner), where the outputs at a bracket are at most 0.27 V, still inside the 0.48 V swing. Re-read from the same records, the clean parity difference fell to 0.4 to 2.9 mV and one bracket in 34 fell back. The shift then reads 3.9 to 5.9 mV, which is inside the limit by less than the estimator's own error, so the row is marginal until the estimator is calibrated against a DC bisection of the same comparator.
+The latch is now read 250 ps into regeneration (2.9 time constants of 85 ps, the slowest corner's), where the outputs at a bracket are at most 0.27 V, still inside the 0.48 V swing. Re-read from the same records, the clean parity difference fell to 0.4 to 2.9 mV and one bracket in 34 fell back. The shift then reads 3.9 to 5.9 mV, which is inside the limit by less than the estimator's own error, so the row is marginal until the estimator is calibrated against a DC bisection of the same comparator.
+
+## Parity thresholds pulled to the middle of their brackets
+
+Calibrated against a DC bisection of all 17 comparators (tt, seed 2), the estimator that read the first latch 250 ps into regeneration was up to 1.27 mV off, put clean even and odd thresholds up to 1.09 mV apart and read a known 3 mV square wave on VIN back with errors up to 1.20 mV.
+At 250 ps the latch outputs of a 5.6 mV parity bracket reach 0.25 to 0.45 V of a 0.55 V swing, so the outputs are compressed and the interpolation pulls the estimate towards the middle of the bracket. ngspice's steps of 25 to 100 ps during regeneration also resolve a fixed-time reading poorly.
+The estimator now times the regeneration: the crossings of 18% and 55% of the swing give the imbalance at the sampling edge, free of the compression and of the cross-coupled pair's own offset. Against the same bisection its errors are +0.24 to +0.85 mV, all of one sign, with a clean parity difference of 0.30 mV.
+
+## Ripple ramps stopped at reltol 2e-3
+
+Both ramps of the first calibration run at reltol 2e-3 stopped with 'timestep too small', at 31 ns and at 148 ns, each on a step of about 60 ps that ran into an edge of the internal clock ck. A truncation tolerance of 14 stopped the same way in two of two 50 ns runs of the core, once at reltol 1e-3 and once at 2e-3.
+The looser tolerances let ngspice take steps long enough to straddle the internal clock edges, which are not breakpoints of any source, and the Newton iteration then fails there even at the smallest step.
+The ripple bench keeps reltol 1e-3 and a truncation tolerance of 7. It is made cheaper by a 12 ns lead-in in place of 40 ns instead.
+
+## Wake-up pulses that found DATA_VALID low
+
+The wake-up bench sent PD pulses of 50, 120 and 300 ps 20 ns apart, but DATA_VALID rises 30 to 36 ns after a release, so the second and third pulses arrived while it was still low from the first and never tested a valid DATA_VALID being dropped.
+The pulses now come 40 ns apart, after the initial release, each about 5 ns after DATA_VALID has risen at tt, and the long PD follows 40 ns after the last pulse. The measurement refuses a record in which any PD pulse finds DATA_VALID low.

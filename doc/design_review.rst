@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading it against the specification
      - The extracted core is about 1,000 devices. Three ramps per ripple run pass a 30-minute run limit, and CI comes to about 50 minutes before faults.
      - serious
      - One ripple run per sample; minutes = 45 on the ripple bench; dummies only where matching needs them; the core timed on a 10-cycle run.
-     - The cycles bench: 4.8 s per cycle at tt. The ripple bench runs its three ramps (see case B) as three single-thread processes of one mismatch draw, about 40 minutes under load. The whole run took 43 minutes on 8 cores.
+     - The cycles bench: 4.8 s per cycle at tt. The ripple bench runs its three ramps (see case B) as three single-thread processes of one mismatch draw, about 40 minutes under load. The whole run took 43 minutes on 8 cores. The ripple ramps now take 137 cycles after a 12 ns lead-in, 12.7 CPU-minutes each at tt against 13.6 before, so the bench is still about 230 CPU-minutes against its budget of 150. Not yet: a ripple bench within that budget.
    * - 9
      - Faults run after every other check on a share of the cores. A fault aimed at a long row passes the CI limit.
      - serious

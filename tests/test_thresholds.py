@@ -131,6 +131,14 @@ def growing_latch(starts, offset=0.0, tau=60e-12, swing=0.45):
 STARTS = np.array([0.02, -0.005, 0.03, -0.03, 0.011, -0.017, 0.006, -0.024, 0.015, -0.009, 0.027, -0.002])
 
 
+def test_output_above_the_level_at_the_edge_crosses_at_once():
+    time = np.arange(0.0, 1e-9, 10e-12)
+    latch = np.where(time < 0.2e-9, 0.2 - time * 1e9, 0.01 * np.exp((time - 0.2e-9) / LATCH_TAU))
+    assert th.crossing_times(time, latch, np.array([0.0]), 0.9e-9, 0.1)[0] == 0.0
+    later = th.crossing_times(time, latch, np.array([0.15e-9]), 0.8e-9, 0.1)[0]
+    assert later == pytest.approx(0.05e-9 + LATCH_TAU * np.log(10.0), abs=1e-13)
+
+
 def test_imbalance_and_tau_of_exponential_growth():
     time, latch, edges = growing_latch(STARTS)
     imbalance, tau = th.imbalances(time, [latch], edges, 1e-9)

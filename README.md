@@ -22,7 +22,7 @@ Every figure below is from the schematic (no layout is drawn yet), made by `sign
 | ramp: reversals | 0 | 0 | tt, ss_cold, ff_hot |
 | ramp: distance from the ideal bin | at most 1 LSB | 0.098 / 0.087 / 0.115 LSB | tt / ss_cold / ff_hot |
 | comparator offset sigma, 40 seeds | at most 5 mV | 4.01 mV | tt |
-| ripple shift, worst of both alignments and parities, 2 seeds | at most 6 mV | 5.86 mV (marginal, see below) | worst at ff_hot |
+| ripple shift, worst of both alignments and parities, 2 seeds, without the encoder's switching current | at most 6 mV | 5.86 mV with the former estimator (see below) | worst at ff_hot |
 | wake-up, PD released to DATA_VALID | at most 40 ns | 32.3 to 34.5 ns | worst at ss_cold |
 | codes off by more than 1 LSB while DATA_VALID is high | 0 | 0 | tt, ss_cold, ff_hot |
 | active power from AVDD, REFT and REFB | at most 22 mW | 14.5 mW | tt |
@@ -31,7 +31,11 @@ Every figure below is from the schematic (no layout is drawn yet), made by `sign
 | model agreement, metastability, SNDR | | not measured: the model is not built yet | |
 | logic bench, reset test, flow timing and routing, DVDD power | | not measured as signoff rows yet | |
 
-The ripple shift is dominated by supply edges just before the sampling edge (5.9 mV worst) rather than at the falling clock edges (3.9 mV worst). With a clean supply the same estimator still puts even and odd thresholds up to 2.9 mV apart, so the 0.14 mV margin is smaller than the estimator's own error, and the row is treated as marginal.
+The ripple shift is dominated by supply edges just before the sampling edge rather than at the falling clock edges. The figure in the table comes from the former estimator, which read the first latch 250 ps into regeneration and, with a clean supply, still put even and odd thresholds up to 2.9 mV apart. The estimator now times the first latch's regeneration. Calibrated against a DC bisection of all 17 comparators of both ripple seeds at tt (`make calibration`, schematic, see Threshold calibration), it puts clean even and odd thresholds at most 0.30 mV apart and every threshold within 0.32 mV of a common offset that cancels in the shift. With it the ripple bench reads 3.15 mV at tt and 3.81 mV at ff_hot with the supply edges before the sampling edge, 1.55 and 1.58 mV with them at the falling clock edges, clean parity differences of 0.22 and 0.35 mV and no bracket falling back (the ripple bench's command under `signoff sim`, seed 1 only, schematic). The former estimator reads 6.06 mV from the same ff_hot records. ss_cold and seed 2 were not run with the new estimator.
+
+The encoder's switching current is not simulated yet. The encoder runs in d_cosim and draws no DVDD current, and the proxy of kit cells that is to carry its switched charge waits for the flow's figure, so the ripple row is judged without it.
+
+The wake-up bench now sends its PD pulses 40 ns apart, so that each finds DATA_VALID high. At tt every pulse dropped DATA_VALID, DATA_VALID rose 34.5 ns after the last release and no code was bad (`signoff sim signoff/locfa.toml wakeup --corner tt`, schematic). The table's wake-up figures come from the whole run with the former pulses.
 
 The ramp at tt, judged on every code with DATA_VALID high (`make ramp`, schematic):
 
@@ -53,7 +57,7 @@ Three plan budgets are missed in the block benches and do not reach a row of the
 
 ## Run time
 
-The core, about 1,450 devices with the encoder in d_cosim, takes 4.8 s per clock cycle at tt on one thread (47.6 s for the 10-cycle `cycles` bench, `signoff sim signoff/locfa.toml cycles --corner tt`). A 152-cycle ramp takes 12 minutes alone. The longest run is the ripple bench, whose three ramps run as three single-thread processes side by side, about 40 minutes while the other benches share the machine. The whole `signoff run` took 43 minutes on 8 cores (337 CPU-minutes). That `.ci/run` on a clean clone, with the tests and the encoder build, took 46 minutes.
+The core, about 1,450 devices with the encoder in d_cosim, takes 4.8 s per clock cycle at tt on one thread (47.6 s for the 10-cycle `cycles` bench, `signoff sim signoff/locfa.toml cycles --corner tt`). A 152-cycle ramp takes 12 minutes alone. The longest run is the ripple bench, whose three ramps run as three single-thread processes side by side. Its ramps now start after a 12 ns lead-in and take 137 cycles, 12.7 CPU-minutes each at tt against 13.6 before, measured while the calibration's other runs shared the machine. That puts the bench at about 230 CPU-minutes in a whole run, above its budget of 150. The whole `signoff run` took 43 minutes on 8 cores (337 CPU-minutes). That `.ci/run` on a clean clone, with the tests and the encoder build, took 46 minutes.
 
 ## Using it
 
@@ -75,9 +79,10 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, th
 |---|---|
 | ip/ | SPICE subcircuits: locfa_slice, locfa_bias, locfa_clock, locfa_pd and the analog top locfa_core |
 | rtl/ | the encoder and its d_cosim wrapper |
-| benches/ | ngspice decks, one for each row, and the block benches |
+| benches/ | ngspice decks, one for each row, the block benches and the bisection deck of the calibration |
 | tb/ | the encoder's self-checking bench and its reset test |
-| locfa/ | measurement code: ramp analysis, threshold extraction, ripple parity, offset and wake-up reading |
+| locfa/ | measurement code: ramp analysis, threshold extraction, ripple parity, offset and wake-up reading, the calibration, and the start of parallel ngspice runs of one mismatch draw |
 | tests/ | tests of the measurement code, with cases in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failure notes and plots |
+| calibration/ | the configuration that `make calibration` runs through `signoff sim`, outside CI |
+| doc/ | design review, failure notes, threshold calibration and plots |

@@ -16,38 +16,48 @@ All runs use the converter decks' settings: trapezoidal integration, KLU, reltol
 
 ## Runs
 
-All runs are of the schematic at tt, made by `make calibration` or by the same command with the options named here.
+All runs are of the schematic at tt, made by `make calibration` or by the same command with the options named here, under `signoff sim ... calibration --corner tt --samples 2`.
 
-| Run | Seed | Command | Contents |
-|---|---|---|---|
-| seed 2 | 2 | `python3 -m locfa.calibration benches/ripple.sp benches/bisection.sp --reference 8` under `signoff sim ... calibration --corner tt --samples 2` | 17 bisections, comparator 8 again at reltol 1e-4, clean and square ramps |
-| seed 1 | 1 | the same with `--reference 2,8,14` and the ripple deck before this change as an extra clean ramp | 17 bisections, three again at reltol 1e-4, clean, square and former ramps |
+| Run | Command | Contents |
+|---|---|---|
+| seed 1 | `python3 -m locfa.calibration benches/ripple.sp benches/bisection.sp --reference 2,8,14`, with the ripple deck as it was before this change as an extra clean ramp | 17 bisections, three again at reltol 1e-4, clean, square and former ramps |
+| seed 2 | the same with `--reference 8` and no extra ramp | 17 bisections, comparator 8 again at reltol 1e-4, clean and square ramps |
 
-The square ramp of seed 2 was repeated with `--only square` after the first attempt at reltol 2e-3 stopped with 'timestep too small'.
+The first clean and square ramps of seed 2 ran at reltol 2e-3 and stopped with 'timestep too small'. The clean ramp was taken from a run of the same deck at reltol 1e-3, and the square ramp was repeated with `--only square`.
 
 ## Results
 
-Errors are the ramp's threshold less the bisection's, over all 17 comparators and both parities.
+Errors are the ramp's threshold less the bisection's, over all 17 comparators and both parities. The former estimator is the fixed reading 250 ps into regeneration, applied to the same records.
 
-| Figure | seed 2 | seed 1 | Former estimator, seed 2 |
-|---|---|---|---|
-| largest error against the bisection | 0.85 mV | | 1.27 mV |
-| mean error | +0.55 mV | | +0.62 mV |
-| largest departure from the mean error | 0.31 mV | | 0.69 mV |
-| largest clean difference between even and odd thresholds | 0.30 mV | | 1.09 mV |
-| largest error reading back the 3 mV square wave | 0.56 mV | | 1.20 mV |
-| mean error on even and odd edges, square wave | +0.25 / -0.24 mV | | +0.35 / -0.30 mV |
-| brackets that fell back to their middle, clean and square | 0 and 0 | | 0 and 0 |
-| bisection at reltol 1e-4 less at 1e-3 | +0.31 mV (comparator 8) | | |
+| Figure | seed 1 | seed 2 | former, seed 1 | former, seed 2 |
+|---|---|---|---|---|
+| largest error against the bisection | 0.73 mV | 0.85 mV | 3.34 mV | 1.27 mV |
+| mean error | +0.44 mV | +0.55 mV | +0.54 mV | +0.62 mV |
+| largest departure from the mean error | 0.32 mV | 0.31 mV | 2.80 mV | 0.69 mV |
+| largest clean difference between even and odd thresholds | 0.22 mV | 0.30 mV | 2.92 mV | 1.09 mV |
+| largest error reading back the 3 mV square wave | 0.70 mV | 0.56 mV | 3.27 mV | 1.20 mV |
+| mean error on even and odd edges, square wave | +0.27 / -0.21 mV | +0.25 / -0.24 mV | +0.21 / -0.39 mV | +0.35 / -0.30 mV |
+| brackets that fell back to their middle, clean and square | 0 and 0 | 0 and 0 | 1 and 0 | 0 and 0 |
 
-Every error against the bisection has the same sign. The ramp reads 0.55 mV above the DC threshold on average, and each comparator lies within 0.31 mV of that mean. The common part is the same in the clean and the rippled ramps, so it cancels in the ripple shift. Its size matches a delay of about 0.4 ns between VIN at the sampling edge and the comparator's own sampling instant on a ramp of 1.4 mV/ns, and part of it may be the reference's own error at reltol 1e-3.
+The reference itself moves little with the tolerance. Bisected again at reltol 1e-4, comparators 2, 8 and 14 of seed 1 moved by +0.11, +0.05 and +0.02 mV, and comparator 8 of seed 2 by +0.31 mV. The ripple deck as it was before this change, with a 40 ns lead-in, gave thresholds within 0.08 mV of the present deck's on seed 1, so the shorter lead-in changes no threshold.
 
-The square wave is read back 8% short on both parities, whatever the levels at which the latch is timed (the mean errors stay at +0.24 and -0.24 mV for levels from 10% to 25% and from 45% to 60% of the swing), so the shortfall is taken to be the comparator's memory of the previous, opposite input rather than the estimator's. It is part of what the comparator does under ripple, and the ripple shift keeps it.
+Every error against the bisection has the same sign. The ramp reads 0.44 to 0.55 mV above the DC threshold on average, and each comparator lies within 0.32 mV of that mean. The common part is the same in the clean and the rippled ramps, so it cancels in the ripple shift. Its size matches a delay of about 0.35 ns between VIN at the sampling edge and the comparator's own sampling instant on a ramp of 1.4 mV/ns, which was not measured.
 
-The bound of 0.5 mV is therefore met by the spread of the errors and by the clean parity difference, but not by the largest absolute error against the DC bisection (0.85 mV) nor, by 0.06 mV, by the square wave's readback.
+The square wave is read back about 8% short on both parities and both seeds. The shortfall stays at 0.24 mV whatever the levels at which the latch is timed (from 10% to 25% and from 45% to 60% of the swing), so it is taken to be the comparator's memory of the previous, opposite input rather than the estimator's error. It is part of what the comparator does under ripple, and the ripple shift keeps it. With the mean of each parity removed, the square wave's readback errors are at most 0.49 mV.
+
+The bound of 0.5 mV is therefore met by the spread of the errors about their mean, by the clean parity difference and by the square wave's readback once the memory is taken out, but not by the largest error against the DC bisection (0.73 and 0.85 mV) nor by the square wave's readback itself (0.70 and 0.56 mV).
+
+## Cost of the ripple bench
+
+The ripple deck now starts its ramp after a 12 ns lead-in instead of 40 ns, because it judges thresholds from t[k] rather than codes with DATA_VALID, and ends 6 ns after the ramp. That is 137 cycles instead of 152. Measured as the CPU time of the two clean ramps of seed 1 at tt, run side by side with the calibration's other runs:
+
+| Deck | Cycles | CPU-minutes per ramp at tt |
+|---|---|---|
+| before this change | 152 | 13.6 |
+| now | 137 | 12.7 |
+
+With three ramps for each of 2 seeds at 3 corners, that is about 230 CPU-minutes for the whole bench if the other corners cost as much as tt, against 150 CPU-minutes allowed. reltol 2e-3, which took 15 to 18% fewer Newton iterations over 30 ns of the core, and a truncation tolerance of 14 both stopped runs with 'timestep too small' and are not used. Fewer saved nodes gave no measurable saving: over 50 ns of the core, 1 and 56 saved nodes took the same iterations and CPU times within 6% of each other.
 
 ## Limits
 
 The calibration was run at tt only, on the ripple bench's two seeds. ss_cold and ff_hot were not calibrated, although ff_hot gives the worst ripple shift and the slowest latch. The levels at which the latch is timed are fractions of its measured swing so that they follow the corner, but that was not run.
-
-reltol 2e-3 took 15% fewer Newton iterations than 1e-3 over a 30 ns window of the core, but it stopped two of two ramps with 'timestep too small' (at 31 ns and 148 ns, seed 2), so the ripple bench keeps reltol 1e-3.

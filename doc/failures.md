@@ -59,9 +59,9 @@ The latch is now read 250 ps into regeneration (2.9 time constants of 85 ps, the
 
 ## Parity thresholds pulled to the middle of their brackets
 
-Calibrated against a DC bisection of all 17 comparators (tt, seed 2), the estimator that read the first latch 250 ps into regeneration was up to 1.27 mV off, put clean even and odd thresholds up to 1.09 mV apart and read a known 3 mV square wave on VIN back with errors up to 1.20 mV.
+Calibrated against a DC bisection of all 17 comparators (tt, both ripple seeds), the estimator that read the first latch 250 ps into regeneration was up to 3.34 mV off, put clean even and odd thresholds up to 2.92 mV apart and read a known 3 mV square wave on VIN back with errors up to 3.27 mV.
 At 250 ps the latch outputs of a 5.6 mV parity bracket reach 0.25 to 0.45 V of a 0.55 V swing, so the outputs are compressed and the interpolation pulls the estimate towards the middle of the bracket. ngspice's steps of 25 to 100 ps during regeneration also resolve a fixed-time reading poorly.
-The estimator now times the regeneration: the crossings of 18% and 55% of the swing give the imbalance at the sampling edge, free of the compression and of the cross-coupled pair's own offset. Against the same bisection its errors are +0.24 to +0.85 mV, all of one sign, with a clean parity difference of 0.30 mV.
+The estimator now times the regeneration: the crossings of 18% and 55% of the swing give the imbalance at the sampling edge, free of the compression and of the cross-coupled pair's own offset. Against the same bisection its errors on both seeds are +0.13 to +0.85 mV, all of one sign and within 0.32 mV of their mean, with clean parity differences of 0.22 and 0.30 mV. On the ripple bench's records of ff_hot, seed 1, the former estimator read a shift of 6.06 mV, with two brackets falling back, where the new one reads 3.81 mV with none.
 
 ## Ripple ramps stopped at reltol 2e-3
 

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading it against the specification
      - Thresholds read from L1's output at the sampling edge miss the cross-coupled pair's offset, so a comparator of 5.3 mV sigma can read 3 to 5 mV.
      - serious
      - Offset from a DC bisection of VIN on t[k]. Ramp thresholds from the decision flip, refined a fixed time into regeneration and never moved outside the decision's bracket.
-     - Offset bench (bisection on the decision), 4.01 mV sigma over 40 seeds at tt. The ramp estimator times the first latch's regeneration through two levels, which leaves out the cross-coupled pair's own offset (test ``test_imbalance_ignores_the_cross_pair_offset``), and falls back to the bracket's middle when the latch disagrees with the decision (``test_latch_zero_outside_the_bracket_falls_back_and_is_counted``). ``make calibration`` compares it with a DC bisection of all 17 comparators of both ripple seeds at tt (see Threshold calibration). Not yet: the calibration at ss_cold and ff_hot.
+     - Offset bench (bisection on the decision), 4.01 mV sigma over 40 seeds at tt. The ramp estimator times the first latch's regeneration through two levels, which leaves out the cross-coupled pair's own offset (test ``test_imbalance_ignores_the_cross_pair_offset``), and falls back to the bracket's middle when the latch disagrees with the decision (``test_latch_zero_outside_the_bracket_falls_back_and_is_counted``). ``make calibration`` compares it with a DC bisection of all 17 comparators of both ripple seeds at tt, and the same command was run on seed 1 at ff_hot (see Threshold calibration). Not yet: the calibration at ss_cold.
    * - 3
      - A fit over all samples of a ramp under a two-period ripple averages +7 / -7 mV to nothing and passes a failing seed.
      - serious

@@ -31,7 +31,7 @@ Every figure below is from the schematic (no layout is drawn yet), made by `sign
 | model agreement, metastability, SNDR | | not measured: the model is not built yet | |
 | logic bench, reset test, flow timing and routing, DVDD power | | not measured as signoff rows yet | |
 
-The ripple shift is dominated by supply edges just before the sampling edge rather than at the falling clock edges. The figure in the table comes from the former estimator, which read the first latch 250 ps into regeneration and, with a clean supply, still put even and odd thresholds up to 2.9 mV apart. The estimator now times the first latch's regeneration. Calibrated against a DC bisection of all 17 comparators of both ripple seeds at tt (`make calibration`, schematic, see Threshold calibration), it puts clean even and odd thresholds at most 0.30 mV apart and every threshold within 0.32 mV of a common offset that cancels in the shift. With it the ripple bench reads 3.15 mV at tt and 3.81 mV at ff_hot with the supply edges before the sampling edge, 1.55 and 1.58 mV with them at the falling clock edges, clean parity differences of 0.22 and 0.35 mV and no bracket falling back (the ripple bench's command under `signoff sim`, seed 1 only, schematic). The former estimator reads 6.06 mV from the same ff_hot records. ss_cold and seed 2 were not run with the new estimator.
+The ripple shift is dominated by supply edges just before the sampling edge rather than at the falling clock edges. The figure in the table comes from the former estimator, which read the first latch 250 ps into regeneration and, with a clean supply, still put even and odd thresholds up to 2.9 mV apart. The estimator now times the first latch's regeneration. Calibrated against a DC bisection of all 17 comparators of both ripple seeds at tt and of seed 1 at ff_hot (`make calibration` and the same command at ff_hot, schematic, see Threshold calibration), it puts clean even and odd thresholds at most 0.35 mV apart and every threshold within 0.32 mV of a common offset of 0.44 to 0.60 mV that cancels in the shift. With it the ripple bench reads 3.15 mV at tt and 3.81 mV at ff_hot with the supply edges before the sampling edge, 1.55 and 1.58 mV with them at the falling clock edges, clean parity differences of 0.22 and 0.35 mV and no bracket falling back (the ripple bench's command under `signoff sim`, seed 1 only, schematic). The former estimator reads 6.06 mV from the same ff_hot records. ss_cold and seed 2 were not run with the new estimator.
 
 The encoder's switching current is not simulated yet. The encoder runs in d_cosim and draws no DVDD current, and the proxy of kit cells that is to carry its switched charge waits for the flow's figure, so the ripple row is judged without it.
 

@@ -16,12 +16,13 @@ All runs use the converter decks' settings: trapezoidal integration, KLU, reltol
 
 ## Runs
 
-All runs are of the schematic at tt, made by `make calibration` or by the same command with the options named here, under `signoff sim ... calibration --corner tt --samples 2`.
+All runs are of the schematic, made by `make calibration` at tt or by the same command with the options named here, under `signoff sim ... calibration --corner CORNER --samples 2`.
 
-| Run | Command | Contents |
+| Run (tt unless named) | Command | Contents |
 |---|---|---|
 | seed 1 | `python3 -m locfa.calibration benches/ripple.sp benches/bisection.sp --reference 2,8,14`, with the ripple deck as it was before this change as an extra clean ramp | 17 bisections, three again at reltol 1e-4, clean, square and former ramps |
 | seed 2 | the same with `--reference 8` and no extra ramp | 17 bisections, comparator 8 again at reltol 1e-4, clean and square ramps |
+| ff_hot, seed 1 | the same at ff_hot with no `--reference` and no extra ramp | 17 bisections, clean and square ramps |
 
 The first clean and square ramps of seed 2 ran at reltol 2e-3 and stopped with 'timestep too small'. The clean ramp was taken from a run of the same deck at reltol 1e-3, and the square ramp was repeated with `--only square`.
 
@@ -29,23 +30,23 @@ The first clean and square ramps of seed 2 ran at reltol 2e-3 and stopped with '
 
 Errors are the ramp's threshold less the bisection's, over all 17 comparators and both parities. The former estimator is the fixed reading 250 ps into regeneration, applied to the same records.
 
-| Figure | seed 1 | seed 2 | former, seed 1 | former, seed 2 |
-|---|---|---|---|---|
-| largest error against the bisection | 0.73 mV | 0.85 mV | 3.34 mV | 1.27 mV |
-| mean error | +0.44 mV | +0.55 mV | +0.54 mV | +0.62 mV |
-| largest departure from the mean error | 0.32 mV | 0.31 mV | 2.80 mV | 0.69 mV |
-| largest clean difference between even and odd thresholds | 0.22 mV | 0.30 mV | 2.92 mV | 1.09 mV |
-| largest error reading back the 3 mV square wave | 0.70 mV | 0.56 mV | 3.27 mV | 1.20 mV |
-| mean error on even and odd edges, square wave | +0.27 / -0.21 mV | +0.25 / -0.24 mV | +0.21 / -0.39 mV | +0.35 / -0.30 mV |
-| brackets that fell back to their middle, clean and square | 0 and 0 | 0 and 0 | 1 and 0 | 0 and 0 |
+| Figure | tt, seed 1 | tt, seed 2 | ff_hot, seed 1 | former, tt, seed 1 | former, tt, seed 2 | former, ff_hot, seed 1 |
+|---|---|---|---|---|---|---|
+| largest error against the bisection | 0.73 mV | 0.85 mV | 0.90 mV | 3.34 mV | 1.27 mV | 1.23 mV |
+| mean error | +0.44 mV | +0.55 mV | +0.60 mV | +0.54 mV | +0.62 mV | +0.58 mV |
+| largest departure from the mean error | 0.32 mV | 0.31 mV | 0.30 mV | 2.80 mV | 0.69 mV | 0.66 mV |
+| largest clean difference between even and odd thresholds | 0.22 mV | 0.30 mV | 0.35 mV | 2.92 mV | 1.09 mV | 0.90 mV |
+| largest error reading back the 3 mV square wave | 0.70 mV | 0.56 mV | 0.68 mV | 3.27 mV | 1.20 mV | 3.03 mV |
+| square wave read short, mean over even and over odd edges | 0.27 / 0.21 mV | 0.25 / 0.24 mV | 0.23 / 0.27 mV | 0.21 / 0.39 mV | 0.35 / 0.30 mV | 0.13 / 0.29 mV |
+| brackets that fell back to their middle, clean and square | 0 and 0 | 0 and 0 | 0 and 0 | 1 and 0 | 0 and 0 | 0 and 1 |
 
 The reference itself moves little with the tolerance. Bisected again at reltol 1e-4, comparators 2, 8 and 14 of seed 1 moved by +0.11, +0.05 and +0.02 mV, and comparator 8 of seed 2 by +0.31 mV. The ripple deck as it was before this change, with a 40 ns lead-in, gave thresholds within 0.08 mV of the present deck's on seed 1, so the shorter lead-in changes no threshold.
 
-Every error against the bisection has the same sign. The ramp reads 0.44 to 0.55 mV above the DC threshold on average, and each comparator lies within 0.32 mV of that mean. The common part is the same in the clean and the rippled ramps, so it cancels in the ripple shift. Its size matches a delay of about 0.35 ns between VIN at the sampling edge and the comparator's own sampling instant on a ramp of 1.4 mV/ns, which was not measured.
+The square wave is read back about 8% short on both parities, both seeds and both corners. The shortfall stays at 0.24 mV whatever the levels at which the latch is timed (from 10% to 25% and from 45% to 60% of the swing), so it is taken to be the comparator's memory of its previous input, about 4% of the 6 mV step between consecutive samples, rather than the estimator's error. It is part of what the comparator does under ripple, and the ripple shift keeps it. With the mean of each parity removed, the square wave's readback errors are at most 0.49 mV at tt and 0.61 mV at ff_hot.
 
-The square wave is read back about 8% short on both parities and both seeds. The shortfall stays at 0.24 mV whatever the levels at which the latch is timed (from 10% to 25% and from 45% to 60% of the swing), so it is taken to be the comparator's memory of the previous, opposite input rather than the estimator's error. It is part of what the comparator does under ripple, and the ripple shift keeps it. With the mean of each parity removed, the square wave's readback errors are at most 0.49 mV.
+Every error against the bisection has the same sign. The ramp reads 0.44 to 0.60 mV above the DC threshold on average, and each comparator lies within 0.32 mV of that mean. The common part is the same in the clean and the rippled ramps, so it cancels in the ripple shift. The same memory accounts for about 0.11 mV of it on a ramp that rises 2.8 mV per sample, and the rest matches a delay of 0.24 to 0.35 ns between VIN at the clock edge and the comparator's own sampling instant on a ramp of 1.4 mV/ns, which was not measured.
 
-The bound of 0.5 mV is therefore met by the spread of the errors about their mean, by the clean parity difference and by the square wave's readback once the memory is taken out, but not by the largest error against the DC bisection (0.73 and 0.85 mV) nor by the square wave's readback itself (0.70 and 0.56 mV).
+The bound of 0.5 mV is therefore met by the spread of the errors about their mean, by the clean parity difference and at tt by the square wave's readback once the memory is taken out, but not by the largest error against the DC bisection (0.73 to 0.90 mV), nor by the square wave's readback itself (0.56 to 0.70 mV), nor at ff_hot by that readback with the memory taken out (0.61 mV).
 
 ## Cost of the ripple bench
 
@@ -60,4 +61,4 @@ With three ramps for each of 2 seeds at 3 corners, that is about 230 CPU-minutes
 
 ## Limits
 
-The calibration was run at tt only, on the ripple bench's two seeds. ss_cold and ff_hot were not calibrated, although ff_hot gives the worst ripple shift and the slowest latch. The levels at which the latch is timed are fractions of its measured swing so that they follow the corner, but that was not run.
+The calibration was run at tt on the ripple bench's two seeds and at ff_hot on seed 1, without bisections at reltol 1e-4 there. ss_cold, where the latch swings least, was not calibrated. The levels at which the latch is timed are fractions of its measured swing so that they follow the corner.

@@ -23,19 +23,19 @@ save v(vin) v(x1.ck) v(x1.tap4) v(x1.tap8) v(x1.tap12) v($node)
 * 10 steps of 10 ns over tap +/-25.6 mv after a 20 ns lead-in. vin is stepped at a
 * falling clock edge and decided on the next three sampling edges, each read in
 * the hold phase of its hold latch. alter without reset keeps the mismatch draw.
-let lead = 20n
+let lead_in = 20n
 let low = -0.0256
 let high = 0.0256
 let step = 0
 let middle = 0
 let level = tap + middle
 alter vvin dc = $&level
-let until = lead + 10n
+let until = lead_in + 10n
 stop when time > $&until
 tran 10p 120n 0 100p
 
 while step < 10
-  let start = lead + 10n * step
+  let start = lead_in + 10n * step
   let at1 = start + 4.6n
   let at2 = start + 6.6n
   let at3 = start + 8.6n
@@ -55,7 +55,7 @@ while step < 10
     let level = tap + middle
     alter vvin dc = $&level
     delete all
-    let until = lead + 10n * (step + 1)
+    let until = lead_in + 10n * (step + 1)
     if step < 9
       stop when time > $&until
     end

@@ -23,7 +23,7 @@ from .transfer import COMPARATORS, threshold as ideal_threshold
 
 SPAN = 0.0256
 STEPS = 10
-LEAD = 20e-9
+LEAD_IN = 20e-9
 STEP_TIME = 10e-9
 SETTLE = 0.5e-9
 LEVEL_TOLERANCE = 1e-9
@@ -76,8 +76,8 @@ def input_offset(record, rows):
     vin = np.interp(edges, columns["time"], columns["vin"])
     differences = []
     for row in rows:
-        start = LEAD + STEP_TIME * row["step"] if row["step"] > 0 else 0.0
-        end = LEAD + STEP_TIME * (row["step"] + 1)
+        start = LEAD_IN + STEP_TIME * row["step"] if row["step"] > 0 else 0.0
+        end = LEAD_IN + STEP_TIME * (row["step"] + 1)
         inside = (edges > start + SETTLE) & (edges < end)
         differences.extend(vin[inside] - row["level"])
     if not differences:

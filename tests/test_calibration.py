@@ -37,8 +37,8 @@ def bisection_lines(threshold, tap, level_error=0.0, flip_step=None):
 
 def bisection_record(path, levels):
     """VIN held at each step's level, less the preamps' kick, with the converter's clock."""
-    time = np.arange(0.0, cal.LEAD + cal.STEPS * cal.STEP_TIME, STEP)
-    changes = [0.0] + [cal.LEAD + cal.STEP_TIME * s for s in range(1, cal.STEPS)]
+    time = np.arange(0.0, cal.LEAD_IN + cal.STEPS * cal.STEP_TIME, STEP)
+    changes = [0.0] + [cal.LEAD_IN + cal.STEP_TIME * s for s in range(1, cal.STEPS)]
     index = np.searchsorted(changes, time, side="right") - 1
     vin = np.asarray(levels)[index] + KICK
     columns = {"time": time, "vin": vin, "ck": square(time, PERIOD, 0.5 * PERIOD + 0.1e-9),

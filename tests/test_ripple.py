@@ -21,7 +21,7 @@ TEMPLATE = "locfa ripple test deck\n.param alignment=0\nv1 a 0 1\n"
 
 @functools.lru_cache(maxsize=None)
 def record_text(shifts=(0.0, 0.0), moved=()):
-    """Text of a ramp record, kept for the session because writing it is slow."""
+    """Text of a ramp record, kept for the whole test run because writing it is slow."""
     true = ideal_thresholds() + OFFSETS
     zero = None
     if moved:

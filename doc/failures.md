@@ -65,9 +65,9 @@ The estimator now times the regeneration: the crossings of 18% and 55% of the sw
 
 ## Ripple ramps stopped at reltol 2e-3
 
-Both ramps of the first calibration run at reltol 2e-3 stopped with 'timestep too small', at 31 ns and at 148 ns, each on a step of about 60 ps that ran into an edge of the internal clock ck. A truncation tolerance of 14 stopped the same way in two of two 50 ns runs of the core, once at reltol 1e-3 and once at 2e-3.
-The looser tolerances let ngspice take steps long enough to straddle the internal clock edges, which are not breakpoints of any source, and the Newton iteration then fails there even at the smallest step.
-The ripple bench keeps reltol 1e-3 and a truncation tolerance of 7. It is made cheaper by a 12 ns lead-in in place of 40 ns instead.
+Both ramps of the first calibration run at reltol 2e-3 stopped with 'timestep too small', at 31 ns and at 148 ns, each after a step of about 60 ps that ran into an edge of the internal clock ck. A truncation tolerance of 14 stopped the same way in three of three short runs of the core, at 7 and 9 ns with reltol 1e-3 and at 29 ns with 2e-3, the first and last on the shared ground node avss.
+The looser tolerances let ngspice take longer steps, and in the two ramps these straddled internal clock edges, which are not breakpoints of any source. The Newton iteration then failed there even at the smallest step.
+The ripple bench keeps reltol 1e-3 and a truncation tolerance of 7, and is made cheaper only by a 12 ns lead-in in place of 40 ns.
 
 ## Wake-up pulses that found DATA_VALID low
 

@@ -55,7 +55,7 @@ The ripple bench starts its three ramps as three single-thread ngspice processes
 
 The first whole run missed the ripple row at every corner and seed, 6.4 to 7.2 mV. The clean ramp alone, with no ripple, gave even and odd thresholds up to 5 mV apart, so most of that figure was the estimator's own error.
 The first latch was read 100 ps into regeneration, where the offsets of its cross-coupled pair and of the later stages have not yet acted. In 4 of the 34 parity brackets of a clean ramp the latch output did not change sign across the bracket, and the estimate fell back to the bracket's middle, up to 2.8 mV off.
-The latch is now read 250 ps into regeneration (2.5 time constants at the slowest corner), where the outputs at a bracket are at most 0.27 V, still inside the 0.48 V swing. Re-read from the same records, the clean parity difference fell to 0.4 to 2.9 mV and one bracket in 34 fell back. The shift then reads 3.9 to 5.9 mV, which is inside the limit by less than the estimator's own error, so the row is marginal until the estimator is calibrated against a DC bisection of the same comparator.
+The latch is now read 250 ps into regeneration (2.9 time constants of 85 ps, the slowest corner's), where the outputs at a bracket are at most 0.27 V, still inside the 0.48 V swing. Re-read from the same records, the clean parity difference fell to 0.4 to 2.9 mV and one bracket in 34 fell back. The shift then reads 3.9 to 5.9 mV, which is inside the limit by less than the estimator's own error, so the row is marginal until the estimator is calibrated against a DC bisection of the same comparator.
 
 ## Slice resistors missing from the layout netlist
 
@@ -174,3 +174,20 @@ The resized pairs drawn on the old wiring regenerated with 105.8, 107.5 and 113.
 The fingers grew from 1.5 and 2 um to 2.5 and 3.5 um, so the output tracks, which had run above the pairs, now crossed the pairs' contact columns and sources. After the contact and load changes below, extractions of parts of the slice put 1.0 fF of the remaining 1.65 fF in the cross pair, 0.6 fF of it where each gate stub stood 0.8 um beside a drain stub of the other output, and most of the rest on the two tracks, 0.9 um apart for 13 um.
 The contact columns of both pairs now cover the middle 40% of each finger, the loads stand over gate stubs of their own net, l1_n runs on a track of its own 2.1 um below l1_p, and the cross pair's islands are mirrored so that the shared gate stub carries l1_p and drops away from the l1_n drains beside it. The second latch's track pair moves between its neutralising devices, so that both outputs end there. Each output now carries 4.8 to 4.9 fF, 1.05 fF of it to the other, and the time constant reads 98.9, 100.4 and 106.0 ps.
 Two variants were tried and dropped. Cross-coupling each island within itself, through a second gate contact under the left finger, left 1.25 fF of coupling, added 0.4 fF on the pair's source node and read 100.9 ps at tt against 100.0 ps without it. Wider gate stub spacing in the cross pair (1.2 um) lengthened both tracks and read 101.7 ps against 101.6 ps.
+
+## Parity thresholds pulled to the middle of their brackets
+
+Calibrated against a DC bisection of all 17 comparators (tt, both ripple seeds), the estimator that read the first latch 250 ps into regeneration was up to 3.34 mV off, put clean even and odd thresholds up to 2.92 mV apart and read a known 3 mV square wave on VIN back with errors up to 3.27 mV.
+At 250 ps the latch outputs of a 5.6 mV parity bracket reach 0.25 to 0.45 V of a 0.55 V swing, so the outputs are compressed and the interpolation pulls the estimate towards the middle of the bracket. ngspice's steps of 25 to 100 ps during regeneration also resolve a fixed-time reading poorly.
+The estimator now times the regeneration: the crossings of 18% and 55% of the swing give the imbalance at the sampling edge, free of the compression and of the cross-coupled pair's own offset. Against the same bisection its errors on both seeds are +0.13 to +0.85 mV, all of one sign and within 0.32 mV of their mean, with clean parity differences of 0.22 and 0.30 mV. On the ripple bench's records of ff_hot, seed 1, the former estimator read a shift of 6.06 mV, with two brackets falling back, where the new one reads 3.81 mV with none.
+
+## Ripple ramps stopped at reltol 2e-3
+
+Both ramps of the first calibration run at reltol 2e-3 stopped with 'timestep too small', at 31 ns and at 148 ns, each after a step of about 60 ps that ran into an edge of the internal clock ck. A truncation tolerance of 14 stopped the same way in three of three short runs of the core, at 7 and 9 ns with reltol 1e-3 and at 29 ns with 2e-3, the first and last on the shared ground node avss.
+The looser tolerances let ngspice take longer steps, and in the two ramps these straddled internal clock edges, which are not breakpoints of any source. The Newton iteration then failed there even at the smallest step.
+The ripple bench keeps reltol 1e-3 and a truncation tolerance of 7, and is made cheaper only by a 12 ns lead-in in place of 40 ns.
+
+## Wake-up pulses that found DATA_VALID low
+
+The wake-up bench sent PD pulses of 50, 120 and 300 ps 20 ns apart, but DATA_VALID rises 30 to 36 ns after a release, so the second and third pulses arrived while it was still low from the first and never tested a valid DATA_VALID being dropped.
+The pulses now come 40 ns apart, after the initial release, each about 5 ns after DATA_VALID has risen at tt, and the long PD follows 40 ns after the last pulse. The measurement refuses a record in which any PD pulse finds DATA_VALID low.

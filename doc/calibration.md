@@ -1,0 +1,64 @@
+# Threshold calibration
+
+The ripple bench reads every comparator's threshold from a ramp, on even and odd sampling edges apart. The decision t[k] brackets the threshold between two samples of one parity, 5.6 mV apart, and the first latch places it inside that bracket. For each of the two samples the differential output of L1 is followed through its regeneration. It crosses 18% and 55% of the latch's swing at t1 and t2, and while it grows as u exp(t / tau) - c, the imbalance u = (h - l) / (exp(t2 / tau) - exp(t1 / tau)) does not depend on c, the offset of the cross-coupled pair. tau is the median time in which an output that starts below half the lower level doubles from it, over the whole record. The threshold is the zero of u interpolated between the two samples. A bracket across which u does not change sign falls back to its middle, and the ripple bench refuses a sample with more than two such brackets in its three ramps.
+
+The estimator that it replaces read L1 at a fixed 250 ps after the sampling edge. There the outputs of a 5.6 mV bracket are compressed towards the rails, which pulled every estimate towards the middle of its bracket.
+
+## Method
+
+The reference is a DC bisection of VIN on the decision of the same comparator, with the same mismatch draw. Each comparator is bisected in its own ngspice process (benches/bisection.sp) inside one transient. After a 20 ns lead-in the transient is paused every 10 ns with `stop`, the three decisions of the step are read in the hold phase of the hold latch, VIN is moved by `alter` on its source and the run is resumed. Ten steps over the tap's ideal value plus or minus 25.6 mV leave a bracket of 0.05 mV, and each step takes the majority of its three decisions. The threshold is referred to VIN at the sampling edges, as on the ramp, so the preamps' kick through the 50 ohm source is included in both.
+
+Every run of a calibration uses the corner header and seed of one ripple sample and the same netlist order, so all draw the same mismatch. Each prints the ladder taps at t = 0, and the calibration is refused unless they agree within 0.5 uV in every run.
+
+The clean ramp is the ripple deck with alignment 0. A second ramp adds a 3 mV square wave at 250 MHz to VIN, its edges at the falling clock edges, while the recorded VIN leaves it out. Its thresholds on even and odd edges must move by -3 mV and +3 mV against the clean ramp.
+
+All runs use the converter decks' settings: trapezoidal integration, KLU, reltol 1e-3 and a truncation tolerance of 7. A few comparators are bisected again at reltol 1e-4 to see how far the reference itself moves with the tolerance.
+
+## Runs
+
+All runs are of the schematic, made by `make calibration` at tt or by the same command with the options named here, under `signoff sim ... calibration --corner CORNER --samples 2`.
+
+| Run (tt unless named) | Command | Contents |
+|---|---|---|
+| seed 1 | `python3 -m locfa.calibration benches/ripple.sp benches/bisection.sp --reference 2,8,14`, with the ripple deck as it was before this change as an extra clean ramp | 17 bisections, three again at reltol 1e-4, clean, square and former ramps |
+| seed 2 | the same with `--reference 8` and no extra ramp | 17 bisections, comparator 8 again at reltol 1e-4, clean and square ramps |
+| ff_hot, seed 1 | the same at ff_hot with no `--reference` and no extra ramp | 17 bisections, clean and square ramps |
+
+The first clean and square ramps of seed 2 ran at reltol 2e-3 and stopped with 'timestep too small'. The clean ramp was taken from a run of the same deck at reltol 1e-3, and the square ramp was repeated with `--only square`.
+
+## Results
+
+Errors are the ramp's threshold less the bisection's, over all 17 comparators and both parities. The former estimator is the fixed reading 250 ps into regeneration, applied to the same records.
+
+| Figure | tt, seed 1 | tt, seed 2 | ff_hot, seed 1 | former, tt, seed 1 | former, tt, seed 2 | former, ff_hot, seed 1 |
+|---|---|---|---|---|---|---|
+| largest error against the bisection | 0.73 mV | 0.85 mV | 0.90 mV | 3.34 mV | 1.27 mV | 1.23 mV |
+| mean error | +0.44 mV | +0.55 mV | +0.60 mV | +0.54 mV | +0.62 mV | +0.58 mV |
+| largest departure from the mean error | 0.32 mV | 0.31 mV | 0.30 mV | 2.80 mV | 0.69 mV | 0.66 mV |
+| largest clean difference between even and odd thresholds | 0.22 mV | 0.30 mV | 0.35 mV | 2.92 mV | 1.09 mV | 0.90 mV |
+| largest error reading back the 3 mV square wave | 0.70 mV | 0.56 mV | 0.68 mV | 3.27 mV | 1.20 mV | 3.03 mV |
+| square wave read short, mean over even and over odd edges | 0.27 / 0.21 mV | 0.25 / 0.24 mV | 0.23 / 0.27 mV | 0.21 / 0.39 mV | 0.35 / 0.30 mV | 0.13 / 0.29 mV |
+| brackets that fell back to their middle, clean and square | 0 and 0 | 0 and 0 | 0 and 0 | 1 and 0 | 0 and 0 | 0 and 1 |
+
+The reference itself moves little with the tolerance. Bisected again at reltol 1e-4, comparators 2, 8 and 14 of seed 1 moved by +0.11, +0.05 and +0.02 mV, and comparator 8 of seed 2 by +0.31 mV. The ripple deck as it was before this change, with a 40 ns lead-in, gave thresholds within 0.08 mV of the present deck's on seed 1, so the shorter lead-in changes no threshold.
+
+The square wave is read back about 8% short on both parities, both seeds and both corners. The shortfall stays at 0.24 mV whatever the levels at which the latch is timed (from 10% to 25% and from 45% to 60% of the swing), so it is taken to be the comparator's memory of its previous input, about 4% of the 6 mV step between consecutive samples, rather than the estimator's error. It is part of what the comparator does under ripple, and the ripple shift keeps it. With the mean of each parity removed, the square wave's readback errors are at most 0.49 mV at tt and 0.61 mV at ff_hot.
+
+Every error against the bisection has the same sign. The ramp reads 0.44 to 0.60 mV above the DC threshold on average, and each comparator lies within 0.32 mV of that mean. The common part is the same in the clean and the rippled ramps, so it cancels in the ripple shift. The same memory accounts for about 0.11 mV of it on a ramp that rises 2.8 mV per sample, and the rest matches a delay of 0.24 to 0.35 ns between VIN at the clock edge and the comparator's own sampling instant on a ramp of 1.4 mV/ns, which was not measured.
+
+The bound of 0.5 mV is therefore met by the spread of the errors about their mean, by the clean parity difference and at tt by the square wave's readback once the memory is taken out, but not by the largest error against the DC bisection (0.73 to 0.90 mV), nor by the square wave's readback itself (0.56 to 0.70 mV), nor at ff_hot by that readback with the memory taken out (0.61 mV).
+
+## Cost of the ripple bench
+
+The ripple deck now starts its ramp after a 12 ns lead-in instead of 40 ns, because it judges thresholds from t[k] rather than codes with DATA_VALID, and ends 6 ns after the ramp. That is 137 cycles instead of 152. Measured as the CPU time of the two clean ramps of seed 1 at tt, run side by side with the calibration's other runs:
+
+| Deck | Cycles | CPU-minutes per ramp at tt |
+|---|---|---|
+| before this change | 152 | 13.6 |
+| now | 137 | 12.7 |
+
+With three ramps for each of 2 seeds at 3 corners, that is about 230 CPU-minutes for the whole bench if the other corners cost as much as tt, against 150 CPU-minutes allowed. reltol 2e-3, which took 15 to 18% fewer Newton iterations over 30 ns of the core, and a truncation tolerance of 14 both stopped runs with 'timestep too small' and are not used. Fewer saved nodes gave no measurable saving: over 50 ns of the core, 1 and 56 saved nodes took the same iterations and CPU times within 6% of each other.
+
+## Limits
+
+The calibration was run at tt on the ripple bench's two seeds and at ff_hot on seed 1, without bisections at reltol 1e-4 there. ss_cold, where the latch swings least, was not calibrated. The levels at which the latch is timed are fractions of its measured swing so that they follow the corner.

@@ -16,15 +16,16 @@ vpd pd_src 0 pwl(0 {dvdd} 100p 0)
 set num_threads=1
 let first = 10
 let count = 10
-let taps = 15
+let taps = 17
 
 * clean supply
-save v(vin) v(x1.ck) v(dvdd) v(x1.tap1) v(x1.tap2) v(x1.tap3) v(x1.tap4) v(x1.tap5) v(x1.tap6) v(x1.tap7) v(x1.tap8) v(x1.tap9) v(x1.tap10) v(x1.tap11) v(x1.tap12) v(x1.tap13) v(x1.tap14) v(x1.tap15)
+save v(vin) v(x1.ck) v(dvdd) v(refb_s) v(reft_s) v(x1.tap1) v(x1.tap2) v(x1.tap3) v(x1.tap4) v(x1.tap5) v(x1.tap6) v(x1.tap7) v(x1.tap8) v(x1.tap9) v(x1.tap10) v(x1.tap11) v(x1.tap12) v(x1.tap13) v(x1.tap14) v(x1.tap15)
 tran 10p 40n 0 20p
 
-* vin and every tap at the slice clock's rising edges after 20 ns
-* a failed meas keeps its old value, so every edge is checked to lie after
-* its search start
+* vin and every tap at the slice clock's rising edges after 20 ns, with the
+* sensed reference ends as taps 0 and 16
+* a failed meas or let keeps its old value, so every edge is checked to lie
+* after its search start and every shift starts from a value no run can give
 let missing = 0
 let half = v(dvdd)[0]/2
 let vin_clean = vector(count)
@@ -37,8 +38,15 @@ while n < count
   meas tran level find v(vin) at=$&edge
   let vin_clean[n] = level
   let index = n*taps
-  foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran level find v(x1.tap$tap) at=$&edge
+  foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    set node = x1.tap$tap
+    if $tap eq 0
+      set node = refb_s
+    end
+    if $tap eq 16
+      set node = reft_s
+    end
+    meas tran level find v($node) at=$&edge
     let tap_clean[index] = level
     let index = index + 1
   end
@@ -48,7 +56,7 @@ end
 * the same circuit and time step under the ripple
 alterparam ripple = 0.025
 reset
-save v(vin) v(x1.ck) v(dvdd) v(x1.tap1) v(x1.tap2) v(x1.tap3) v(x1.tap4) v(x1.tap5) v(x1.tap6) v(x1.tap7) v(x1.tap8) v(x1.tap9) v(x1.tap10) v(x1.tap11) v(x1.tap12) v(x1.tap13) v(x1.tap14) v(x1.tap15)
+save v(vin) v(x1.ck) v(dvdd) v(refb_s) v(reft_s) v(x1.tap1) v(x1.tap2) v(x1.tap3) v(x1.tap4) v(x1.tap5) v(x1.tap6) v(x1.tap7) v(x1.tap8) v(x1.tap9) v(x1.tap10) v(x1.tap11) v(x1.tap12) v(x1.tap13) v(x1.tap14) v(x1.tap15)
 tran 10p 40n 0 20p
 
 * tap minus vin, rippled less clean, at each edge
@@ -66,8 +74,16 @@ while n < count
   echo "edge $&time_ns ns: vin $&vin_shift mV"
   let index = n*taps
   let column = 0
-  foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran level find v(x1.tap$tap) at=$&edge
+  foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    set node = x1.tap$tap
+    if $tap eq 0
+      set node = refb_s
+    end
+    if $tap eq 16
+      set node = reft_s
+    end
+    meas tran level find v($node) at=$&edge
+    let shift = 1e9
     let shift = 1e3*(level - tran1.tap_clean[index]) - vin_shift
     if abs(shift) gt largest[column]
       let largest[column] = abs(shift)
@@ -82,15 +98,15 @@ while n < count
 end
 
 let column = 0
-foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let value = largest[column]
   echo "shift_tap{$tap}_mv = $&value"
   let column = column + 1
 end
-if tran1.missing + missing gt 0
-  echo "error: sampling edges not found"
+let worst = vecmax(largest)
+if (tran1.missing + missing gt 0) or (worst ge 1e9)
+  echo "error: sampling edges or shifts missing"
 else
-  let worst = vecmax(largest)
   echo "shift_mv = $&worst"
 end
 .endc

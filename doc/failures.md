@@ -61,7 +61,7 @@ The latch is now read 250 ps into regeneration (2.5 time constants at the slowes
 
 With VIN held at 0.97 V and a 50 mVpp, 250 MHz square wave on AVDD whose edges lead the rising sampling edges by 100 ps, tap minus VIN moved at every sampling edge by ±1.9 mV at taps 4 and 12 and ±3.5 mV at tap 8, at tt and at ff_hot (benches/ripple_taps.sp, schematic, nominal models). The shift grew linearly from both ends of the ladder towards tap 8.
 Each preamp output follows AVDD through its rsil load and couples the step into its tap through the 30 fF gate-drain overlap of the reference input device. The charge from all inner taps collected on the midpoint capacitor, which discharged only through 400 ohm of ladder (0.54 ns), and the capacitor's return on AVSS moved with the supply current in the shared bench ground.
-The half-segments are now 12.5 ohm (0.8 mA through the ladder, 1.5 mW from the references) and the midpoint capacitor returns to REFB_F. The same deck reads 0.80 mV at tt (tap 8) and 1.05 mV at ff_hot (tap 1, where the kick on VIN through its 50 ohm source is what is left). The lower ladder impedance alone bought 3.5 to 0.9 mV at tt, and the capacitor's new return 0.9 to 0.8 mV. Input devices of half the width at the same area halved the overlap as well but cost a fifth of the preamp gain, so they were not kept.
+The half-segments are now 12.5 ohm (0.8 mA through the ladder, 1.5 mW from the references) and the midpoint capacitor returns to REFB_F. The same deck reads 0.80 mV at tt (tap 8) and 1.34 mV at ff_hot (REFB_S, where the kick on VIN through its 50 ohm source is what is left). The lower ladder impedance alone bought 3.5 to 0.9 mV at tt, and the capacitor's new return 0.9 to 0.8 mV. A ladder of half that impedance again read worse at ff_hot (1.45 mV), because the taps then no longer follow part of the kick on VIN. Input devices of half the width at the same area halved the overlap as well but cost a fifth of the preamp gain, so they were not kept.
 
 ## Top comparator's input pair out of saturation at ff_hot
 

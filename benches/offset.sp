@@ -64,40 +64,58 @@ ct t 0 25f
 set num_threads=1
 save v(t) v(tap) v(vin_cm) v(xdut.pre_p) v(xdut.pre_n)
 
-* 12 steps over +/-40 mv. vdiff is changed by alter, never by alterparam and reset,
-* because a reset draws the mismatch again and each step would test another comparator.
+* 12 steps over +/-40 mv inside one transient, after a lead-in that lets the bias
+* start. vdiff is moved by alter at a falling clock edge while the run is paused,
+* never by alterparam and reset, because a reset draws the mismatch again and each
+* step would test another comparator. A step's three samples are read from t in
+* the hold phase, two cycles after each sampling edge.
+let lead = 14n
+let length = 10n
 let low = -0.04
 let high = 0.04
 let step = 0
-let fingerprint = 0
-while step < 13
-  if step < 12
-    let middle = (low + high) / 2
-  else
-    let middle = 0
-  end
-  alter vdiff dc = $&middle
-  * a largest step of 100 ps stopped one mismatch draw with 'timestep too
-  * small' as the bias boost window closed, so the step is held to 50 ps
-  tran 10p 19n 0 50p
-  meas tran first find v(t) at=14.8n
-  meas tran second find v(t) at=16.8n
-  meas tran third find v(t) at=18.8n
-  meas tran vtap avg v(tap) from=14n to=19n
-  meas tran common find v(vin_cm) at=14n
-  meas tran preamp find v(xdut.pre_p) at=17.5n
-  meas tran preamn find v(xdut.pre_n) at=17.5n
+let middle = (low + high) / 2
+alter vdiff dc = $&middle
+let until = lead + length
+stop when time > $&until
+
+* a largest step of 100 ps stopped one mismatch draw with 'timestep too small'
+* as the bias boost window closed, so the step is held to 50 ps
+tran 10p 134n 0 50p
+
+while step < 12
+  let start = lead + length * step
+  let at1 = start + 4.8n
+  let at2 = start + 6.8n
+  let at3 = start + 8.8n
+  let at_preamp = start + 7.5n
+  let stop_at = start + length
+  meas tran first find v(t) at=$&at1
+  meas tran second find v(t) at=$&at2
+  meas tran third find v(t) at=$&at3
+  meas tran vtap avg v(tap) from=$&start to=$&stop_at
+  meas tran common find v(vin_cm) at=$&start
+  meas tran preamp find v(xdut.pre_p) at=$&at_preamp
+  meas tran preamn find v(xdut.pre_n) at=$&at_preamp
   let spread = preamp - preamn
   echo "bisect: $&step $&middle $&first $&second $&third $&vtap $&common $&spread"
   let ones = (first gt 0.6) + (second gt 0.6) + (third gt 0.6)
-  if step < 12
-    if ones > 1.5
-      let high = middle
-    else
-      let low = middle
-    end
+  if ones > 1.5
+    let high = middle
+  else
+    let low = middle
   end
   let step = step + 1
+  if step < 12
+    let middle = (low + high) / 2
+    alter vdiff dc = $&middle
+    delete all
+    let until = lead + length * (step + 1)
+    if step < 11
+      stop when time > $&until
+    end
+    resume
+  end
 end
 .endc
 .end

@@ -1,4 +1,8 @@
-"""Comparator offset from the bisection steps that the offset deck logs."""
+"""Comparator offset from the bisection steps that the offset deck logs.
+
+The deck runs its whole search inside one transient, pausing it to move the input,
+so every step sees the same mismatch draw.
+"""
 
 import argparse
 import os
@@ -11,7 +15,6 @@ from .records import RecordError
 
 STEPS = 12
 FIELDS = ("step", "middle", "first", "second", "third", "vtap", "common", "spread")
-FINGERPRINT_TOLERANCE = 1e-6
 
 
 def read_steps(path):
@@ -29,8 +32,8 @@ def read_steps(path):
             rows.append(dict(zip(FIELDS, map(float, fields))))
         except ValueError:
             raise RecordError(f"{path}: unreadable bisection line {line!r}") from None
-    if [int(row["step"]) for row in rows] != list(range(STEPS + 1)):
-        raise RecordError(f"{path}: expected steps 0 to {STEPS}, found {len(rows)} lines")
+    if [int(row["step"]) for row in rows] != list(range(STEPS)):
+        raise RecordError(f"{path}: expected steps 0 to {STEPS - 1}, found {len(rows)} lines")
     return rows
 
 
@@ -43,7 +46,7 @@ def decision(row, supply):
 
 
 def offset(rows, supply, span=0.04):
-    """Input-referred offset in volts; the last row repeats the first input as a fingerprint."""
+    """Input-referred offset in volts."""
     low, high = -span, span
     for row in rows[:STEPS]:
         middle = 0.5 * (low + high)
@@ -56,11 +59,6 @@ def offset(rows, supply, span=0.04):
     if high == span or low == -span:
         raise RecordError("the threshold lies outside the search range")
 
-    repeat = rows[STEPS]
-    if abs(repeat["middle"] - rows[0]["middle"]) > 1e-12:
-        raise RecordError("the fingerprint step does not repeat the first input")
-    if abs(repeat["spread"] - rows[0]["spread"]) > FINGERPRINT_TOLERANCE:
-        raise RecordError("the preamp output moved between equal inputs: the mismatch changed during the search")
     last = rows[STEPS - 1]
     return last["common"] + 0.5 * (low + high) - last["vtap"]
 

@@ -9,26 +9,25 @@ from printed import figures
 SUPPLY = 1.2
 
 
-def bisection_log(path, threshold, vtap=0.9604, common=0.96, fingerprint_drift=0.0, bad_step=None, level=None,
-                  digits=12, input_error=0.0, repeat_error=0.0):
+def bisection_log(path, threshold, vtap=0.9604, common=0.96, bad_step=None, level=None, digits=12,
+                  input_error=0.0, steps=12):
     """Log lines of a comparator whose input-referred threshold is vtap + threshold."""
     low, high = -0.04, 0.04
     lines = ["some ngspice output"]
-    for step in range(13):
-        middle = 0.5 * (low + high) if step < 12 else repeat_error
+    for step in range(steps):
+        middle = 0.5 * (low + high)
         above = common + middle > vtap + threshold
         value = SUPPLY if above else 0.0
         levels = [value] * 3
         if step == bad_step:
             levels[1] = SUPPLY - value if level == "flip" else level
-        spread = 0.004 * (common + middle - vtap - threshold) + (fingerprint_drift if step == 12 else 0.0)
+        spread = 0.004 * (common + middle - vtap - threshold)
         logged = middle + (input_error if step == 5 else 0.0)
         lines.append("bisect: " + " ".join(f"{x:.{digits}g}" for x in [step, logged, *levels, vtap, common, spread]))
-        if step < 12:
-            if above:
-                high = middle
-            else:
-                low = middle
+        if above:
+            high = middle
+        else:
+            low = middle
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -44,10 +43,6 @@ def test_offset_is_referred_to_the_tap(tmp_path):
     assert off.offset(rows, SUPPLY) == pytest.approx(0.002, abs=3e-5)
 
 
-def test_changed_mismatch_fails(tmp_path):
-    rows = off.read_steps(bisection_log(tmp_path / "run.log", 0.002, fingerprint_drift=1e-4))
-    with pytest.raises(RecordError):
-        off.offset(rows, SUPPLY)
 
 
 def test_undecided_step_fails(tmp_path):
@@ -105,15 +100,6 @@ def test_command_prints_the_offset_in_millivolts(tmp_path, capsys):
     assert printed["offset_mv"] == pytest.approx(-4.3, abs=0.03)
 
 
-@pytest.mark.parametrize("drift, passes", [(0.5e-6, True), (-0.5e-6, True), (2e-6, False), (-2e-6, False)])
-def test_fingerprint_tolerance_on_both_sides(tmp_path, drift, passes):
-    rows = off.read_steps(bisection_log(tmp_path / "run.log", 0.002, fingerprint_drift=drift))
-    if passes:
-        assert off.offset(rows, SUPPLY) == pytest.approx(0.002, abs=3e-5)
-    else:
-        with pytest.raises(RecordError):
-            off.offset(rows, SUPPLY)
-
 
 @pytest.mark.parametrize("threshold, passes", [(0.019, True), (-0.019, True), (0.06, False), (-0.06, False)])
 def test_search_range_on_both_sides(tmp_path, threshold, passes):
@@ -135,15 +121,6 @@ def test_logged_input_against_the_search(tmp_path, error, passes):
             off.offset(rows, SUPPLY)
 
 
-@pytest.mark.parametrize("error, passes", [(0.5e-12, True), (2e-12, False), (-2e-12, False)])
-def test_fingerprint_step_repeats_the_first_input(tmp_path, error, passes):
-    rows = off.read_steps(bisection_log(tmp_path / "run.log", 0.002, repeat_error=error))
-    if passes:
-        off.offset(rows, SUPPLY)
-    else:
-        with pytest.raises(RecordError):
-            off.offset(rows, SUPPLY)
-
 
 @pytest.mark.parametrize("share, decided", [(0.25, 0), (0.35, None), (0.65, None), (0.75, 1)])
 def test_decision_levels_on_both_sides(share, decided):
@@ -160,3 +137,11 @@ def test_majority_in_either_order():
         assert off.decision(dict(step=0, first=levels[0], second=levels[1], third=levels[2]), SUPPLY)
     for levels in ([0.0, SUPPLY, 0.0], [SUPPLY, 0.0, 0.0], [0.0, 0.0, SUPPLY]):
         assert not off.decision(dict(step=0, first=levels[0], second=levels[1], third=levels[2]), SUPPLY)
+
+
+@pytest.mark.parametrize("steps", [11, 13])
+def test_wrong_step_count_fails(tmp_path, steps):
+    path = bisection_log(tmp_path / "run.log", 0.002, steps=steps)
+    with pytest.raises(RecordError):
+        off.read_steps(path)
+    assert off.main([str(path)]) == 2

@@ -86,6 +86,10 @@ $(LAYOUT)/locfa_slice.sim.spice: $(LAYOUT)/locfa_slice.gds layout/reduce.py ip/l
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py $(LAYOUT)/locfa_slice.gds doc/slice_layout.png
 
+# each block's bench at the crossings of the specification's ranges, outside CI
+crossings: cosim layout
+	$(SIGNOFF) sim benches/crossings.toml slice decision bias_block clock pd_block -j 4 --out build/crossings
+
 # encoder library for d_cosim
 cosim: $(COSIM)/locfa_encoder_cosim.so $(COSIM)/locfa_encoder_cosim.inc
 

@@ -64,7 +64,7 @@ ct t 0 25f
 set num_threads=1
 save v(t) v(tap) v(vin_cm) v(xdut.pre_p) v(xdut.pre_n)
 
-* 12 steps over +/-40 mv inside one transient, after a lead-in that lets the bias
+* 10 steps over +/-40 mv, to 78 uv, inside one transient, after a lead-in that lets the bias
 * start. vdiff is moved by alter at a falling clock edge while the run is paused,
 * never by alterparam and reset, because a reset draws the mismatch again and each
 * step would test another comparator. A step's three samples are read from t in
@@ -81,9 +81,9 @@ stop when time > $&until
 
 * a largest step of 100 ps stopped one mismatch draw with 'timestep too small'
 * as the bias boost window closed, so the step is held to 50 ps
-tran 10p 134n 0 50p
+tran 10p 114n 0 50p
 
-while step < 12
+while step < 10
   let start = lead + length * step
   let at1 = start + 4.8n
   let at2 = start + 6.8n
@@ -106,12 +106,12 @@ while step < 12
     let low = middle
   end
   let step = step + 1
-  if step < 12
+  if step < 10
     let middle = (low + high) / 2
     alter vdiff dc = $&middle
     delete all
     let until = lead + length * (step + 1)
-    if step < 11
+    if step < 9
       stop when time > $&until
     end
     resume

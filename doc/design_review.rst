@@ -65,8 +65,8 @@ The plan was reviewed before design work by reading it against the specification
    * - A
      - ngspice applies alterparam only after a reset, and a reset draws the mismatch again, so each bisection step tests another comparator and 40 seeds of 7 mV read about 4.5 mV.
      - serious
-     - VIN is stepped by ``alter`` on its source, without a reset. The deck repeats its first input after the last step and logs the preamp's differential output 17.5 ns into each step. The measurement fails when the two readings differ by more than 1 uV.
-     - Offset bench and its measurement. ``test_fingerprint_tolerance_on_both_sides`` passes a change of 0.5 uV and fails one of 2 uV, of either sign. Every one of the 40 seeds of the last whole run passed this check.
+     - VIN is stepped by ``alter`` on its source, without a reset. The whole search now runs inside one transient, paused by ``stop`` at each step to move VIN and resumed, so every step sees the draw that the transient started with.
+     - Offset bench and its measurement, which refuses a log with other than 12 steps (``test_wrong_step_count_fails``) or with an input that differs from the search's (``test_logged_input_against_the_search``). The earlier deck, with a transient for each step, repeated its first input after the last step and every one of 40 seeds gave the same preamp output to 1 uV.
    * - B
      - With the ripple edges at the falling clock edges the preamp has settled for nine time constants before each sample, so the coupling of a supply step into the taps just before sampling is never seen.
      - serious

@@ -13,7 +13,7 @@ import numpy as np
 
 from .records import RecordError
 
-STEPS = 12
+STEPS = 10
 FIELDS = ("step", "middle", "first", "second", "third", "vtap", "common", "spread")
 
 

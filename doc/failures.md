@@ -191,3 +191,9 @@ The ripple bench keeps reltol 1e-3 and a truncation tolerance of 7, and is made 
 
 The wake-up bench sent PD pulses of 50, 120 and 300 ps 20 ns apart, but DATA_VALID rises 30 to 36 ns after a release, so the second and third pulses arrived while it was still low from the first and never tested a valid DATA_VALID being dropped.
 The pulses now come 40 ns apart, after the initial release, each about 5 ns after DATA_VALID has risen at tt, and the long PD follows 40 ns after the last pulse. The measurement refuses a record in which any PD pulse finds DATA_VALID low.
+
+## Converter slowed by the extracted slice
+
+With Magic's extraction of the slice in place of its schematic, the 10-cycle `cycles` bench took 86.8 s of analysis against 51.2 s for the schematic, run side by side at tt.
+Magic writes every drawn finger as a transistor of its own, so each slice carried 114 devices instead of 75, with 670 wiring capacitors, most of them couplings of a few aF.
+layout/reduce.py now joins the fingers that share gate, bulk, length and both diffusion nets into one multi-finger device, with their widths and junctions summed, and drops couplings under 0.1 fF, as Magic's cthresh would. The slice then holds 88 devices and keeps 98% of its wiring capacitance, and the same bench took 61.4 s. The converter benches simulate this netlist, which signoff accepts as an extraction of the slice because it matches the schematic and keeps more than half of Magic's capacitance.

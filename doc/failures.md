@@ -197,3 +197,9 @@ The pulses now come 40 ns apart, after the initial release, each about 5 ns afte
 With Magic's extraction of the slice in place of its schematic, the 10-cycle `cycles` bench took 86.8 s of analysis against 51.2 s for the schematic, run side by side at tt.
 Magic writes every drawn finger as a transistor of its own, so each slice carried 114 devices instead of 75, with 670 wiring capacitors, most of them couplings of a few aF.
 layout/reduce.py now joins the fingers that share gate, bulk, length and both diffusion nets into one multi-finger device, with their widths and junctions summed, and drops couplings under 0.1 fF, as Magic's cthresh would. The slice then holds 88 devices and keeps 98% of its wiring capacitance, and the same bench took 61.4 s. The converter benches simulate this netlist, which signoff accepts as an extraction of the slice because it matches the schematic and keeps more than half of Magic's capacitance.
+
+## Ramps stopped at a tenfold charge tolerance
+
+A charge tolerance of 1e-13 C, ten times ngspice's default, cut a 10-cycle run of the core by a fifth, but in a calibration run at tt it stopped the clean ramp at 82 ns, the square-wave ramp at 31 ns and one bisection at 5.4 ns, each with 'timestep too small'.
+For nodes of a few tens of fF the charge tolerance, not reltol, sets the truncation error, so the looser value let ngspice take steps that ran into the internal clock edges, as reltol 2e-3 had done.
+The converter decks keep the default charge tolerance.

@@ -32,7 +32,7 @@ let level = tap + middle
 alter vvin dc = $&level
 let until = lead_in + 10n
 stop when time > $&until
-tran 10p 120n 0 100p
+tran 10p 120n 0 50p
 
 while step < 10
   let start = lead_in + 10n * step

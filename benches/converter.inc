@@ -4,10 +4,11 @@
 .param period=2n
 
 * klu and a wider truncation tolerance for the event-driven encoder cut the run
-* time four times. The ramp's thresholds at these settings are compared with a dc
-* bisection of the same comparators by make calibration. reltol 2e-3 stopped two
-* of two ramps with 'timestep too small', so it is not used.
-.options klu method=trap reltol=1e-3 xtrtol=7
+* time four times. reltol 2e-3 stopped two of two ramps with 'timestep too small',
+* so it is not used. On the extracted slice trapezoidal integration stopped runs
+* at every corner the same way, and gear with a 100 ps largest step stopped the
+* ss_cold ramp, so the decks integrate with gear and hold the step to 50 ps.
+.options klu method=gear reltol=1e-3 xtrtol=7
 
 * shared 0.5 ohm bench ground, dvdd
 rground avss 0 0.5

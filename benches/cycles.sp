@@ -9,7 +9,7 @@ vpd pd_src 0 pwl(0 {dvdd} 100p 0)
 .control
 set num_threads=1
 save v(dv)
-tran 10p 20n 0 100p
+tran 10p 20n 0 50p
 rusage time totiter accept
 echo "cycles = 10"
 .endc

@@ -13,7 +13,7 @@ vpd pd_src 0 {dvdd}
 .control
 set num_threads=1
 save v(avdd) i(vavdd)
-tran 10p 60n 0 100p
+tran 10p 60n 0 50p
 meas tran supply_a avg i(vavdd) from=20n to=60n
 let iavdd_ua = -1e6 * supply_a
 echo "iavdd_ua = $&iavdd_ua"

@@ -13,7 +13,7 @@ vpd pd_src 0 pwl(0 {dvdd} 100p 0)
 .control
 set num_threads=1
 save v(avdd) i(vavdd) v(reft_drive) i(vreft_meter) v(refb_drive) i(vrefb_meter)
-tran 10p 80n 0 100p
+tran 10p 80n 0 50p
 
 * averaged over the last 20 cycles
 let supply = -v(avdd) * i(vavdd)

@@ -16,7 +16,7 @@ save v(vin) v(x1.ck) v(ckd) v(dv) v(ovr) v(unr) v(code3) v(code2) v(code1) v(cod
 * pauses every 16 ns to print its progress, which make ramp echoes
 let until = 16n
 stop when time > $&until
-tran 10p 304n 0 100p
+tran 10p 304n 0 50p
 while until < 304n
   let done_ns = until * 1e9
   echo "progress: ramp at $&done_ns ns of 304 ns"

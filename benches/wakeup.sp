@@ -19,7 +19,7 @@ vpd pd_src 0 pwl(0 {dvdd} 100p 0
 .control
 set num_threads=1
 save v(vin) v(pdin) v(x1.ck) v(ckd) v(dv) v(ovr) v(unr) v(code3) v(code2) v(code1) v(code0)
-tran 10p 228n 0 100p
+tran 10p 228n 0 50p
 
 let vin = v(vin)
 let ck = v(x1.ck)

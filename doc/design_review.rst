@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, the locked rows and the kit's model files. Nothing was simulated in the review. The table keeps each failing case that was found, its severity, the fix taken into the plan and what covers it now. "Not yet" names a part that is still on the pending list.
+The plan was reviewed before design work by reading it against the specification, the locked rows and the kit's model files. Nothing was simulated in that review. Its cases are numbered 1 to 10. Cases found later, by simulation, by reading the benches and measurement code, or by the review of the changed plan described below, are lettered. The table keeps each failing case, its severity, the fix taken and what covers it now. "Not yet" names a part that is still on the pending list.
+
+The changes to the plan's slice and ladder (lower ladder impedance, midpoint capacitor returned to REFB_F, longer tails than the bias reference, larger first-latch and preamp pairs) were reviewed by one reviewer who was given only the specification and the changed plan. The review worked by hand calculation and ran no simulation. Its cases are M to R, each with the run that answers it.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +74,83 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - Each ripple run holds a clean ramp and two rippled ramps, one with the edges at the falling clock edges and one with them 100 ps before the rising sampling edges. The figure is the worst over both alignments and both parities.
      - Ripple bench; test ``test_ripple_reports_the_worse_alignment``. The edges before the sampling edges give the larger shift: 5.9 mV worst against 3.9 mV at the falling edges.
+   * - C
+     - A review of the measurement code planted 28 small mutations in a copy (a sign, a factor, an index, a read edge), and 22 of them left the test suite passing.
+     - serious
+     - Tests with known answers for each class: the record generator changes CODE, UNR, OVR and DATA_VALID after the falling ckd edge, every printed ``name = number`` line of the ramp, ripple, offset and wake-up commands is parsed and checked, unequal parity shifts in both orders, refused fall-back brackets, the last of several PD releases, a code 1.25 LSB off, impossible flag combinations, UNR with a nonzero code, aborted transients and tolerances tried at twice their value on both sides.
+     - The tests in tests/. A second pass of 75 single mutations of locfa/ against the suite left one surviving.
+   * - D
+     - The ripple estimator put clean even and odd thresholds up to 2.9 mV apart against a margin of 0.14 mV, so the ripple row was shown neither met nor missed.
+     - serious
+     - The first latch's regeneration is timed instead of read at a fixed instant, and the estimator is compared with a DC bisection of the same comparators and seed.
+     - Threshold calibration: errors within 0.32 mV of a common mean, clean parity differences of at most 0.35 mV (schematic before its resize). Not yet: the absolute error of 0.73 to 0.90 mV and the square wave's readback error of 0.56 to 0.70 mV against the bound of 0.5 mV, and no run on the extracted slice or at ss_cold. The case stands on the pending list as threshold_calibration.
+   * - E
+     - Under the 50 mV square wave on AVDD, tap minus VIN moved by about 2 mV at taps 4 and 12 and 3.2 mV at tap 8 at every sampling edge, at tt and ff_hot. The preamp outputs follow AVDD through the rsil loads and couple through the input devices' gate-drain overlap into the taps, which recovered slowly through the ladder and the midpoint capacitor on AVSS.
+     - serious
+     - Ladder half-segments of 12.5 ohm (0.8 mA through the ladder) and the midpoint capacitor returned to REFB_F.
+     - benches/ripple_taps.sp (schematic): worst tap minus VIN shift 0.80 mV at tt and 1.05 mV at ff_hot, from 3.5 mV. The ripple bench at every corner and seed.
+   * - F
+     - The constant-gm core on rsil holds gm times R, so the preamp load drop rises at ff_hot and can push the top comparator's input pair out of saturation, and the latch swings spread from 0.33 to 0.57 V with the real bias current. The slice bench fed an ideal 40 uA and saw neither.
+     - serious
+     - The slice bench is fed from locfa_bias and prints the input pair's margin to saturation at the top tap and every latch swing. Tails longer than the bias reference narrow their current spread, and the loads are centred in the swing budget.
+     - benches/slice.sp at every corner (schematic): top-tap pair inside saturation at balance at every corner (30 mV at ff_hot), swings 0.37 to 0.48 V. The decision bench of signoff/slice.toml is also fed from locfa_bias.
+   * - G
+     - An offset of 4.01 mV over 40 seeds has an upper 95% bound near 5.15 mV, above the specification's 5 mV.
+     - serious
+     - Larger and longer first-latch track and cross pairs and preamp pair, which cut each pair's share of the offset, at the same tau budget.
+     - Offset bench, 40 seeds at tt: 2.73 mV on the schematic and 2.69 mV on the extracted slice (before the fingers of its reduction were joined). The whole run gives the current figure.
+   * - H
+     - The converter fixture left t0 to t16 unloaded, though the output NOR is sized for 25 fF, and had no clock tree on ckd and no wire load on the ib lines, pd and pdb.
+     - minor
+     - 25 fF on each t[k], 100 fF on ckd, 2.5 fF per slice pitch on each ib line and 45 fF on pd and pdb, estimated from the planned floorplan.
+     - benches/converter.inc and ip/locfa_core.sp, in every converter bench.
+   * - I
+     - The 120 and 300 ps PD pulses of the wake-up bench arrived while DATA_VALID was still low from the 50 ps pulse, so none tested a valid DATA_VALID being dropped.
+     - serious
+     - Pulses 40 ns apart, each after DATA_VALID has risen, and the codes around each judged.
+     - Wake-up bench, and the test that refuses a record in which a pulse finds DATA_VALID low (see case 7).
+   * - J
+     - The extracted slice made the converter benches 70% slower than the schematic, which the CI budget cannot carry.
+     - serious
+     - layout/reduce.py joins fingers into multi-finger devices, joins the rsil segments of each load, drops couplings under 0.1 fF and removes the resistor bodies that Magic extracts as loose nets.
+     - tests/test_reduce.py. The run time section of the README gives the cost of each bench in the whole run.
+   * - K
+     - Drawn on the old wiring, the resized first latch regenerated with 105.8 to 113.5 ps (extracted), above the plan's 100 ps at tt and 110 ps at every corner, because its output tracks crossed the pairs' contact columns and ran beside each other.
+     - serious
+     - The first latch redrawn with contact columns over the middle of each finger, separated output tracks and mirrored cross-pair islands (Design failures, "First latch slow on its old wiring at the new sizes").
+     - The slice's own row l1_regeneration, at most 110 ps at every corner in signoff/slice.toml: 98.9, 100.4 and 106.0 ps at tt, ss_cold and ff_hot (extracted).
+   * - L
+     - On the extracted slice, trapezoidal integration stopped the ramp and the wake-up at ss_cold and five of six ripple runs with 'timestep too small', and the schematic never did.
+     - serious
+     - Trapezoidal integration with xmu 0.4, which damps its ringing, in every converter bench, and the loose resistor-body nets removed from the extraction.
+     - The whole run at every corner. Design failures, "Trapezoidal ringing on the extracted slice".
+   * - M
+     - Longer tails do not reduce the current spread across corners, because the constant-gm reference moves with the same process (changed-plan review).
+     - serious
+     - None taken. The spread was measured rather than estimated.
+     - benches/slice.sp from locfa_bias (schematic): latch tail current spread of -16% to +18% from tt with 0.35 um tails, against -28% to +38% before, and swings of 0.37 to 0.48 V.
+   * - N
+     - Wider tails scaled with the longer length put active power near 25 mW, above the specification's 22 mW (changed-plan review).
+     - serious
+     - None needed.
+     - Power bench at tt: 17.2 mW (schematic). The whole run gives the extracted figure.
+   * - O
+     - The larger preamp pair loads the preamp with more gate capacitance, so its bandwidth falls below the plan's 1.5 GHz (changed-plan review).
+     - minor
+     - None needed.
+     - benches/slice.sp (schematic): 1.72, 1.73 and 1.69 GHz at tt, ss_cold and ff_hot.
+   * - P
+     - The supply kick into VIN peaks 0.19 to 0.28 ns after a supply edge, so edges 100 ps before the sampling edge may not be the worst alignment (changed-plan review).
+     - minor
+     - The ripple bench keeps 100 ps.
+     - benches/ripple_taps.sp at tt (schematic) with the supply edges 100, 200 and 300 ps before the sampling edge: worst tap minus VIN 0.68, 0.50 and 0.34 mV. A sweep of the alignment on the ripple bench itself was not run.
+   * - Q
+     - With 12.5 ohm half-segments the ladder draws 0.8 mA, so its drops in the force lines put REFT_F and REFB_F about 10 mV inside the sensed references, and a bench that sets the force pins misses the thresholds (changed-plan review).
+     - minor
+     - The references are driven through their force pins and regulated on the sense pins, as the Kelvin connection intends.
+     - benches/converter.inc closes each reference loop on its sense pin. Ramp bench.
+   * - R
+     - The longer bias mirror slows the start-up, so the far slice's tail may settle after the specification's 20 ns at ss_cold (changed-plan review).
+     - minor
+     - Only the PMOS mirror and the outputs were lengthened, the NMOS side kept short.
+     - Startup bench: 14.1 ns at ss_cold (schematic of the bias core).

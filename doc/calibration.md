@@ -1,6 +1,6 @@
 # Threshold calibration
 
-The ripple bench reads every comparator's threshold from a ramp, on even and odd sampling edges apart. The decision t[k] brackets the threshold between two samples of one parity, 5.6 mV apart, and the first latch places it inside that bracket. For each of the two samples the differential output of L1 is followed through its regeneration. It crosses 18% and 55% of the latch's swing at t1 and t2, and while it grows as u exp(t / tau) - c, the imbalance u = (h - l) / (exp(t2 / tau) - exp(t1 / tau)) does not depend on c, the offset of the cross-coupled pair. tau is the median time in which an output that starts below half the lower level doubles from it, over the whole record. The threshold is the zero of u interpolated between the two samples. A bracket across which u does not change sign falls back to its middle, and the ripple bench refuses a sample with more than two such brackets in its three ramps.
+The ripple bench reads every comparator's threshold from a ramp, on even and odd sampling edges apart. The decision t[k] brackets the threshold between two samples of one parity, 5.6 mV apart on the ramp that was calibrated (11.2 mV on the ripple bench's present ramp, see Cost of the ripple bench), and the first latch places it inside that bracket. For each of the two samples the differential output of L1 is followed through its regeneration. It crosses 18% and 55% of the latch's swing at t1 and t2, and while it grows as u exp(t / tau) - c, the imbalance u = (h - l) / (exp(t2 / tau) - exp(t1 / tau)) does not depend on c, the offset of the cross-coupled pair. tau is the median time in which an output that starts below half the lower level doubles from it, over the whole record. The threshold is the zero of u interpolated between the two samples. A bracket across which u does not change sign falls back to its middle, and the ripple bench refuses a sample with more than two such brackets in its three ramps.
 
 The estimator that it replaces read L1 at a fixed 250 ps after the sampling edge. There the outputs of a 5.6 mV bracket are compressed towards the rails, which pulled every estimate towards the middle of its bracket.
 
@@ -12,7 +12,7 @@ Every run of a calibration uses the corner header and seed of one ripple sample 
 
 The clean ramp is the ripple deck with alignment 0. A second ramp adds a 3 mV square wave at 250 MHz to VIN, its edges at the falling clock edges, while the recorded VIN leaves it out. Its thresholds on even and odd edges must move by -3 mV and +3 mV against the clean ramp.
 
-All runs use the converter decks' settings: trapezoidal integration, KLU, reltol 1e-3 and a truncation tolerance of 7. A few comparators are bisected again at reltol 1e-4 to see how far the reference itself moves with the tolerance.
+All runs used the converter decks' settings of the time: trapezoidal integration with a 100 ps largest step, KLU, reltol 1e-3 and a truncation tolerance of 7. A few comparators were bisected again at reltol 1e-4 to see how far the reference itself moves with the tolerance. The converter decks have since changed to gear integration with a 50 ps largest step (Design failures, "Trapezoidal ringing on the extracted slice"), and the calibration has not been repeated with those settings.
 
 ## Runs
 
@@ -50,14 +50,19 @@ The bound of 0.5 mV is therefore met by the spread of the errors about their mea
 
 ## Cost of the ripple bench
 
-The ripple deck now starts its ramp after a 12 ns lead-in instead of 40 ns, because it judges thresholds from t[k] rather than codes with DATA_VALID, and ends 6 ns after the ramp. That is 137 cycles instead of 152. Measured as the CPU time of the two clean ramps of seed 1 at tt, run side by side with the calibration's other runs:
+The ripple deck starts its ramp after a 12 ns lead-in instead of 40 ns, because it judges thresholds from t[k] rather than codes with DATA_VALID. With three ramps for each of 2 seeds at 3 corners, the ramp bench's slope of 2.8 mV per sample (137 cycles) came to about 230 CPU-minutes for the whole bench, against 150 CPU-minutes allowed. reltol 2e-3, which took 15 to 18% fewer Newton iterations over 30 ns of the core, and a truncation tolerance of 14 both stopped runs with 'timestep too small' and are not used. Fewer saved nodes gave no measurable saving: over 50 ns of the core, 1 and 56 saved nodes took the same iterations and CPU times within 6% of each other. Gear integration, which the extracted slice needs, costs more again.
 
-| Deck | Cycles | CPU-minutes per ramp at tt |
+The ripple ramp therefore rises at twice the ramp bench's slope, 5.6 mV per sample, in 67 cycles, and the parity brackets are 11.2 mV wide. Both slopes were run on the extracted slice at tt with both ripple seeds, gear integration and a 100 ps largest step (`signoff sim signoff/locfa.toml ripple --corner tt`, and the same with the steeper deck):
+
+| Figure | 2.8 mV per sample | 5.6 mV per sample |
 |---|---|---|
-| before this change | 152 | 13.6 |
-| now | 137 | 12.7 |
+| ripple shift, seed 1 / seed 2 | 1.36 / 1.38 mV | 1.34 / 1.44 mV |
+| shift with the edges at the falling clock edges, seed 1 / seed 2 | 0.49 / 0.41 mV | 0.37 / 0.31 mV |
+| largest clean difference between even and odd thresholds | 0.26 to 0.49 mV | 0.60 to 0.89 mV |
+| brackets that fell back to their middle | 0 | 0 |
+| wall time of one ramp, six side by side on 8 cores with other runs | 13.8 to 15.5 min | 7.4 to 8.6 min |
 
-With three ramps for each of 2 seeds at 3 corners, that is about 230 CPU-minutes for the whole bench if the other corners cost as much as tt, against 150 CPU-minutes allowed. reltol 2e-3, which took 15 to 18% fewer Newton iterations over 30 ns of the core, and a truncation tolerance of 14 both stopped runs with 'timestep too small' and are not used. Fewer saved nodes gave no measurable saving: over 50 ns of the core, 1 and 56 saved nodes took the same iterations and CPU times within 6% of each other.
+Against the slower ramp, the steeper ramp's thresholds lie 0.23 to 0.30 mV higher on average, each within 0.63 mV of that mean, and each comparator's shift differs by at most 0.45 mV. The steeper ramp was not compared with the DC bisection, so its error against the 0.5 mV bound is not known, and the larger parity difference suggests that it is larger than the slower ramp's.
 
 ## Limits
 

@@ -203,3 +203,9 @@ layout/reduce.py now joins the fingers that share gate, bulk, length and both di
 A charge tolerance of 1e-13 C, ten times ngspice's default, cut a 10-cycle run of the core by a fifth, but in a calibration run at tt it stopped the clean ramp at 82 ns, the square-wave ramp at 31 ns and one bisection at 5.4 ns, each with 'timestep too small'.
 For nodes of a few tens of fF the charge tolerance, not reltol, sets the truncation error, so the looser value let ngspice take steps that ran into the internal clock edges, as reltol 2e-3 had done.
 The converter decks keep the default charge tolerance.
+
+## Trapezoidal ringing on the extracted slice
+
+With the extracted slice in place of its schematic, the clean-clone run stopped the ramp at ss_cold at 41.5 ns, the wake-up at ss_cold at 29.5 ns and five of the six ripple runs with 'timestep too small', and the schematic had never stopped any of them. Rerun here, the six ripple runs at tt failed between 6.4 and 60.4 ns.
+Each stop came after a few points at which ngspice found a singular matrix on an ordinary node of one slice (pre_p, pre_n, cc_out), the mark of a Newton iteration that had already diverged. The rsil bodies, which Magic extracts as loose nets tied to ground through 1e15 ohm, were removed first, because the kit's r3_cmc model already carries their capacitance to the substrate. That moved the stops later but did not end them. Trapezoidal integration damped with xmu 0.4 did not end them either. Removing one seventh of the slice's coupling capacitors let a run that stopped at 29.4 ns pass 31 ns for six of seven such sevenths, and so did all couplings removed or the schematic, so the stop is not tied to one element. Trapezoidal integration does not damp the fastest modes of the circuit, and the coupled latch nodes of the extraction are the likely source.
+The converter decks now integrate with gear, which cost 14% more than trapezoidal integration over 24 ns of the core (extracted, tt), and the reduction joins each preamp load's seven rsil segments into one device of their summed length, as in the schematic, which saved 10% of the run time.

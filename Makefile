@@ -86,9 +86,12 @@ $(LAYOUT)/locfa_slice.sim.spice: $(LAYOUT)/locfa_slice.gds layout/reduce.py ip/l
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py $(LAYOUT)/locfa_slice.gds doc/slice_layout.png
 
-# each block's bench at the crossings of the specification's ranges, outside CI
+# each block's bench at the crossings of the specification's ranges, outside CI.
+# The decision bench runs Magic's whole extraction, as signoff/slice.toml does,
+# and the slice bench the schematic, because it probes device operating points.
 crossings: cosim layout
-	$(SIGNOFF) sim benches/crossings.toml slice decision bias_block clock pd_block -j 4 --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml decision bias_block clock pd_block -j 4 --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml slice --schematic -j 4 --out build/crossings_slice
 
 # encoder library for d_cosim
 cosim: $(COSIM)/locfa_encoder_cosim.so $(COSIM)/locfa_encoder_cosim.inc

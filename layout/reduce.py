@@ -1,10 +1,11 @@
 """The slice netlist that the converter benches simulate, reduced from Magic's extraction.
 
 Magic writes every drawn finger as a transistor of its own, which made the whole
-converter 70% slower than its schematic. Fingers that share gate, bulk, length and
-both diffusion nets are joined into one multi-finger device with the summed width
-and junctions, and coupling capacitors below a threshold are dropped, as Magic's own
-cthresh does. Loose nets, which touch no device terminal and no port, are removed
+converter 70% slower than its schematic. Alike fingers in parallel are written once
+with a multiplier, and coupling capacitors below a threshold are dropped, as Magic's
+own cthresh does. Fingers joined into one multi-finger device of their summed width
+gave the first latch a time constant 11% shorter than Magic's netlist, so unlike fingers
+stay apart. Loose nets, which touch no device terminal and no port, are removed
 with their capacitors and the 1e15 ohm resistor that ties each to ground: they are
 the rsil resistor bodies, whose capacitance to the substrate the kit's r3_cmc model
 already carries, and under trapezoidal integration they stopped the converter's
@@ -47,38 +48,33 @@ def parameters(tokens):
 
 
 def merge_fingers(devices):
-    """Join parallel fingers; devices are (name, d, g, s, b, model, parameters) in file order."""
+    """Alike parallel fingers as one device with a multiplier; devices are (name, d, g, s, b, model, parameters).
+
+    Fingers are alike when they share model, gate, bulk, length, width, both diffusion
+    nets and the junction on each net. A finger with drain and source swapped is turned
+    round with its junctions. Fingers that differ in any of these stay apart, so that
+    the model still sees each finger's own geometry.
+    """
     groups = {}
     order = []
     for name, drain, gate, source, bulk, model, params in devices:
-        first, second = sorted((drain, source))
-        key = (model, gate, bulk, params["l"], first, second)
+        count = int(params.get("m", "1"))
+        junctions = [(value(params["ad"]), value(params["pd"])), (value(params["as"]), value(params["ps"]))]
+        if drain > source or (drain == source and junctions[0] > junctions[1]):
+            drain, source = source, drain
+            junctions.reverse()
+        key = (model, gate, bulk, params["l"], value(params["w"]), params.get("ng", "1"), drain, source, *junctions)
         if key not in groups:
-            groups[key] = []
+            groups[key] = [name, 0]
             order.append(key)
-        groups[key].append((name, drain, source, params))
+        groups[key][1] += count
 
     merged = []
     for key in order:
-        model, gate, bulk, length, first, second = key
-        fingers = groups[key]
-        width = sum(value(params["w"]) for _, _, _, params in fingers)
-        count = sum(int(params.get("ng", "1")) for _, _, _, params in fingers)
-        area = {first: 0.0, second: 0.0}
-        perimeter = {first: 0.0, second: 0.0}
-        for _, drain, source, params in fingers:
-            area[drain] += value(params["ad"])
-            perimeter[drain] += value(params["pd"])
-            area[source] += value(params["as"])
-            perimeter[source] += value(params["ps"])
-        if first == second:
-            drain_area, drain_perimeter = area[first] / 2, perimeter[first] / 2
-            source_area, source_perimeter = drain_area, drain_perimeter
-        else:
-            drain_area, drain_perimeter = area[first], perimeter[first]
-            source_area, source_perimeter = area[second], perimeter[second]
-        merged.append((fingers[0][0], first, gate, second, bulk, model,
-                       f"w={width:.6g} l={length} ng={count} ad={drain_area:.6g} pd={drain_perimeter:.6g} "
+        model, gate, bulk, length, width, fingers, drain, source, (drain_area, drain_perimeter), (source_area, source_perimeter) = key
+        name, count = groups[key]
+        merged.append((name, drain, gate, source, bulk, model,
+                       f"w={width:.6g} l={length} ng={fingers} m={count} ad={drain_area:.6g} pd={drain_perimeter:.6g} "
                        f"as={source_area:.6g} ps={source_perimeter:.6g} pre_layout=0"))
     return merged
 

@@ -18,43 +18,55 @@ def field(tokens, name):
     return value(next(token.split("=")[1] for token in tokens if token.startswith(name + "=")))
 
 
-def test_swapped_fingers_join_with_their_junctions_on_the_right_nets():
-    text = HEAD + mos("X0", "a", "g", "b", w="2u", ad="1p", pd="1u", as_="5p", ps="7u") \
-        + mos("X1", "b", "g", "a", w="3u", ad="2p", pd="3u", as_="11p", ps="13u") + TAIL
+def test_alike_fingers_join_with_a_multiplier_and_their_junctions_on_the_right_nets():
+    # X1 is X0 turned round: its drain junction is X0's source junction
+    text = HEAD + mos("X0", "a", "g", "b", w="2u", ad="1p", pd="3u", as_="5p", ps="7u") \
+        + mos("X1", "b", "g", "a", w="2u", ad="5p", pd="7u", as_="1p", ps="3u") \
+        + mos("X2", "a", "g", "b", w="2u", ad="1p", pd="3u", as_="5p", ps="7u") + TAIL
     reduced, summary = reduce(text)
     (device,) = devices(reduced)
-    assert device[1:4] == ["a", "g", "b"]
-    assert field(device, "w") == pytest.approx(5e-6)
-    assert field(device, "ng") == 2
-    # net a: drain of X0 and source of X1; net b: source of X0 and drain of X1
-    assert field(device, "ad") == pytest.approx(12e-12)
-    assert field(device, "pd") == pytest.approx(14e-6)
-    assert field(device, "as") == pytest.approx(7e-12)
-    assert field(device, "ps") == pytest.approx(10e-6)
-    assert summary["transistors_before"] == 2 and summary["transistors_after"] == 1
+    assert device[:4] == ["X0", "a", "g", "b"]
+    assert field(device, "m") == 3
+    assert field(device, "w") == pytest.approx(2e-6)
+    assert field(device, "ng") == 1
+    assert field(device, "ad") == pytest.approx(1e-12)
+    assert field(device, "pd") == pytest.approx(3e-6)
+    assert field(device, "as") == pytest.approx(5e-12)
+    assert field(device, "ps") == pytest.approx(7e-6)
+    assert summary["transistors_before"] == 3 and summary["transistors_after"] == 1
 
 
 def test_swapped_order_gives_the_same_device():
-    first = HEAD + mos("X0", "a", "g", "b", ad="1p", as_="5p") + mos("X1", "b", "g", "a", ad="2p", as_="11p") + TAIL
-    second = HEAD + mos("X1", "b", "g", "a", ad="2p", as_="11p") + mos("X0", "a", "g", "b", ad="1p", as_="5p") + TAIL
+    x0 = mos("X0", "a", "g", "b", ad="1p", pd="2u", as_="5p", ps="4u")
+    x1 = mos("X1", "b", "g", "a", ad="5p", pd="4u", as_="1p", ps="2u")
+    first, second = HEAD + x0 + x1 + TAIL, HEAD + x1 + x0 + TAIL
     one, two = devices(reduce(first)[0])[0], devices(reduce(second)[0])[0]
     assert one[1:] == two[1:]
+    assert field(one, "m") == 2
 
 
 def test_devices_that_differ_stay_apart():
     text = HEAD + mos("X0", "a", "g", "b") + mos("X1", "a", "b", "g") + mos("X2", "a", "g", "b", l="0.25u") \
-        + mos("X3", "a", "g", "b", model="sg13_lv_pmos") + mos("X4", "a", "g", "avss") + TAIL
+        + mos("X3", "a", "g", "b", model="sg13_lv_pmos") + mos("X4", "a", "g", "avss") \
+        + mos("X5", "a", "g", "b", w="2u") + mos("X6", "a", "g", "b", ad="2p") + mos("X7", "b", "g", "a") + TAIL
     reduced, summary = reduce(text)
-    assert len(devices(reduced)) == 5
-    assert summary["transistors_after"] == 5
+    # X7 turned round has its 1p drain junction on b and its 3p source junction on a, unlike X0
+    assert len(devices(reduced)) == 8
+    assert summary["transistors_after"] == 8
 
 
-def test_shorted_dummies_share_their_junction_between_both_ends():
+def test_shorted_dummies_join_whichever_way_round():
     text = HEAD + mos("X0", "a", "a", "a", ad="2p", pd="2u", as_="6p", ps="6u") \
-        + mos("X1", "a", "a", "a", ad="2p", pd="2u", as_="6p", ps="6u") + TAIL
+        + mos("X1", "a", "a", "a", ad="6p", pd="6u", as_="2p", ps="2u") + TAIL
     (device,) = devices(reduce(text)[0])
-    assert field(device, "ad") + field(device, "as") == pytest.approx(16e-12)
-    assert field(device, "ad") == pytest.approx(field(device, "as"))
+    assert field(device, "m") == 2
+    assert sorted((field(device, "ad"), field(device, "as"))) == pytest.approx([2e-12, 6e-12])
+
+
+def test_multipliers_add_up():
+    text = HEAD + mos("X0", "a", "g", "b").replace(" pre_layout", " m=2 pre_layout") + mos("X1", "a", "g", "b") + TAIL
+    (device,) = devices(reduce(text)[0])
+    assert field(device, "m") == 3
 
 
 def test_small_couplings_are_dropped_and_rail_capacitance_is_kept():

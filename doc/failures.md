@@ -209,3 +209,9 @@ The converter decks keep the default charge tolerance.
 With the extracted slice in place of its schematic, the clean-clone run stopped the ramp at ss_cold at 41.5 ns, the wake-up at ss_cold at 29.5 ns and five of the six ripple runs with 'timestep too small', and the schematic had never stopped any of them. Rerun here, the six ripple runs at tt failed between 6.4 and 60.4 ns.
 Each stop came after a few points at which ngspice found a singular matrix on an ordinary node of one slice (pre_p, pre_n, cc_out), the mark of a Newton iteration that had already diverged. The rsil bodies, which Magic extracts as loose nets tied to ground through 1e15 ohm, were removed first, because the kit's r3_cmc model already carries their capacitance to the substrate. That moved the stops later but did not end them. Trapezoidal integration damped with xmu 0.4 did not end them either. Removing one seventh of the slice's coupling capacitors let a run that stopped at 29.4 ns pass 31 ns for six of seven such sevenths, and so did all couplings removed or the schematic, so the stop is not tied to one element. Trapezoidal integration does not damp the fastest modes of the circuit, and the coupled latch nodes of the extraction are the likely source.
 Trapezoidal integration with a 50 ps largest step still stopped one of the six ripple runs at tt, at 82.4 ns. Gear integration with a 100 ps largest step ran all six and the ss_cold wake-up, but stopped the ss_cold ramp at 127.5 ns, where trapezoidal integration had also stopped. With a 50 ps largest step gear ran that ramp through. The converter decks now integrate with gear at a 50 ps largest step. Gear cost 14% more than trapezoidal integration over 24 ns of the core at tt and 43% more over the whole ss_cold ramp of the schematic (10.0 against 14.3 minutes, side by side). The reduction also joins each preamp load's seven rsil segments into one device of their summed length, as in the schematic, which saved 10% of the run time over the same 24 ns.
+
+## First latch faster on the reduced netlist
+
+Run on the crossings configuration at tt, the decision bench gave the first latch a time constant of 84.3 ps on the reduced netlist that the converter benches simulate, against 95.1 ps on Magic's whole extraction.
+Joining fingers into one multi-finger device of their summed width accounts for all of it. With the fingers joined and every coupling kept the bench read 84.9 ps, and with the fingers apart and the couplings under 0.1 fF dropped it read 94.3 ps. Removing the loose resistor bodies and joining the rsil segments moved it by less than 0.2 ps. The kit's model does not treat such a device as the drawn fingers with their own diffusion junctions.
+layout/reduce.py now writes only alike fingers (same width, nets and junction on each net) as one device with a multiplier, which is exact, and keeps every other finger apart. The slice then holds 75 transistors instead of 64, and the bench reads 94.5 ps.

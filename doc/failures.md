@@ -213,5 +213,5 @@ Trapezoidal integration with a 50 ps largest step still stopped one of the six r
 ## First latch faster on the reduced netlist
 
 Run on the crossings configuration at tt, the decision bench gave the first latch a time constant of 84.3 ps on the reduced netlist that the converter benches simulate, against 95.1 ps on Magic's whole extraction.
-Joining fingers into one multi-finger device of their summed width accounts for all of it. With the fingers joined and every coupling kept the bench read 84.9 ps, and with the fingers apart and the couplings under 0.1 fF dropped it read 94.3 ps. Removing the loose resistor bodies and joining the rsil segments moved it by less than 0.2 ps. The kit's model does not treat such a device as the drawn fingers with their own diffusion junctions.
+Joining fingers into one multi-finger device of their summed width accounts for all of it. With the fingers joined and every coupling kept the bench read 84.9 ps, and with the fingers apart and the couplings under 0.1 fF dropped it read 94.3 ps. Removing the loose resistor bodies and joining the rsil segments moved it by less than 0.2 ps. Why the kit's model treats the joined device differently from its fingers was not traced.
 layout/reduce.py now writes only alike fingers (same width, nets and junction on each net) as one device with a multiplier, which is exact, and keeps every other finger apart. The slice then holds 75 transistors instead of 64, and the bench reads 94.5 ps.

@@ -35,7 +35,7 @@ test: deps cosim tb
 ramp: deps cosim
 	@echo "ramp at tt: 152 cycles of the whole converter, 12 to 16 minutes of one core"
 	$(PYTHON) -m locfa.watch --log $(RAMP_RUN)/run.log -- $(SIGNOFF) sim signoff/locfa.toml ramp --corner tt
-	$(PYTHON) -m locfa.plot $(RAMP_TABLE) build/ramp_tt.png --title "ramp, schematic, tt"
+	$(PYTHON) -m locfa.plot $(RAMP_TABLE) build/ramp_tt.png --title "ramp, extracted slice, tt"
 	@echo "plot written to build/ramp_tt.png"
 
 $(RAMP_TABLE):
@@ -43,7 +43,7 @@ $(RAMP_TABLE):
 
 # the committed plot, from the last ramp run
 ramp-plot: $(RAMP_TABLE)
-	$(PYTHON) -m locfa.plot $(RAMP_TABLE) doc/ramp_tt.png --title "ramp, schematic, tt" > /dev/null
+	$(PYTHON) -m locfa.plot $(RAMP_TABLE) doc/ramp_tt.png --title "ramp, extracted slice, tt" > /dev/null
 
 # threshold estimator against dc bisections of both ripple seeds at tt, outside
 # CI: about 280 CPU-minutes, 95 minutes on three cores

@@ -10,10 +10,11 @@ locfa ramp under a 50 mvpp 250 mhz square wave on avdd
 .param ripple_delay={alignment == 2 ? 0.875n : 1.975n}
 vavdd avdd 0 pulse({vdd - ripple} {vdd + ripple} {ripple_delay} 50p 50p 1.95n 4n)
 
-* twice the ramp bench's slope, 5.6 mv per sample, after a 12 ns lead-in, to keep
-* the bench within its share of the ci time. Thresholds are read from t[k], so
-* the ramp need not wait for data_valid.
-vvin vin_ramp 0 pwl(0 0.78 12n 0.78 140n 1.14)
+* twice the ramp bench's slope, 5.6 mv per sample, to keep the bench within its
+* share of the ci time. Thresholds are read from t[k], so the ramp need not wait for
+* data_valid. Samples before 12 ns are not read, because the first decisions after
+* pd release are not yet the comparators' own at ss_cold.
+vvin vin_ramp 0 pwl(0 0.78 16n 0.78 144n 1.14)
 
 * a known square wave on vin, which the calibration reads back and which is zero
 * here. Its edges are the falling clock edges, so that it adds no breakpoint.
@@ -26,7 +27,7 @@ vpd pd_src 0 pwl(0 {dvdd} 100p 0)
 .control
 set num_threads=1
 save v(x1.tap4) v(x1.tap8) v(x1.tap12) v(vin) v(vin_src) v(vin_ramp) v(x1.ck) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(x1.xslice0.l1_p) v(x1.xslice0.l1_n) v(x1.xslice1.l1_p) v(x1.xslice1.l1_n) v(x1.xslice2.l1_p) v(x1.xslice2.l1_n) v(x1.xslice3.l1_p) v(x1.xslice3.l1_n) v(x1.xslice4.l1_p) v(x1.xslice4.l1_n) v(x1.xslice5.l1_p) v(x1.xslice5.l1_n) v(x1.xslice6.l1_p) v(x1.xslice6.l1_n) v(x1.xslice7.l1_p) v(x1.xslice7.l1_n) v(x1.xslice8.l1_p) v(x1.xslice8.l1_n) v(x1.xslice9.l1_p) v(x1.xslice9.l1_n) v(x1.xslice10.l1_p) v(x1.xslice10.l1_n) v(x1.xslice11.l1_p) v(x1.xslice11.l1_n) v(x1.xslice12.l1_p) v(x1.xslice12.l1_n) v(x1.xslice13.l1_p) v(x1.xslice13.l1_n) v(x1.xslice14.l1_p) v(x1.xslice14.l1_n) v(x1.xslice15.l1_p) v(x1.xslice15.l1_n) v(x1.xslice16.l1_p) v(x1.xslice16.l1_n)
-tran 10p 146n 0 50p
+tran 10p 150n 0 50p
 
 * ladder taps at the start, equal in every alignment when the mismatch is
 meas tran tap4 find v(x1.tap4) at=0

@@ -15,6 +15,11 @@ from .runs import check_runs, deck, run_decks
 from .thresholds import MAX_FALLBACKS, record_thresholds, ripple_shift
 
 ALIGNMENTS = {"clean": 0, "falling": 1, "rising": 2}
+
+# samples before 12 ns are left out: at ss_cold the first decisions after PD release
+# are not yet the comparators' own. The deck holds VIN at 0.78 V until 16 ns, so each
+# comparator still has samples of both parities below its threshold.
+FIRST_SAMPLE = 12e-9
 FINGERPRINT_TOLERANCE_UV = 0.5
 
 
@@ -51,7 +56,7 @@ def shifts(folder):
     same_draw(prints, prints["clean"])
     thresholds, fallbacks = {}, 0
     for name, run in runs.items():
-        thresholds[name], count = record_thresholds(run / "ramp.txt")
+        thresholds[name], count = record_thresholds(run / "ramp.txt", start=FIRST_SAMPLE)
         fallbacks += count
     if fallbacks > MAX_FALLBACKS:
         raise RecordError(f"{fallbacks} brackets fell back to their middle, more than {MAX_FALLBACKS}")

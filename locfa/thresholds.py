@@ -148,12 +148,13 @@ def imbalances(time, latches, edges, window, tau=None):
     return result, tau
 
 
-def extract(columns, comparators=COMPARATORS):
+def extract(columns, comparators=COMPARATORS, start=0.0):
     """Sample values of a ramp record: vin, decisions and first-latch imbalances per sampling edge.
 
     The decision of the sample taken at rising edge n is read from the hold latch just
     before rising edge n + 2. The first latch regenerates for the half period after
-    edge n.
+    edge n. Edges before start are left out in whole pairs, so that each parity keeps
+    its edges.
     """
     time = columns["time"]
     missing = [name for name in (f"l1_{k}" for k in range(comparators)) if name not in columns]
@@ -162,6 +163,9 @@ def extract(columns, comparators=COMPARATORS):
     edges = clock_edges(time, columns["ck"], rising=True)
     read = edges[DECISION_READ_CYCLES:] - READ_MARGIN
     edges = edges[:len(read)]
+    first = int(np.searchsorted(edges, start))
+    first += first % 2
+    edges, read = edges[first:], read[first:]
     if len(edges) < 4:
         raise RecordError("too few sampling edges")
     half_period = 0.5 * float(np.median(np.diff(edges)))
@@ -173,9 +177,9 @@ def extract(columns, comparators=COMPARATORS):
     return vin, decisions, imbalance
 
 
-def record_thresholds(path):
+def record_thresholds(path, start=0.0):
     """Parity thresholds of a ramp record, shape (2, comparators), and the fallback count."""
-    return parity_thresholds(*extract(read_wrdata(path, REQUIRED)))
+    return parity_thresholds(*extract(read_wrdata(path, REQUIRED), start=start))
 
 
 def main(argv=None):

@@ -62,6 +62,44 @@ def test_latch_zero_inside_the_bracket_moves_the_estimate():
     assert np.median(moved) == pytest.approx(0.001, abs=2e-4)
 
 
+def early_garbage_record():
+    # comparator 0 flips at sample 6; a wrong early decision at sample 3 ties the best step
+    true = ideal_thresholds() + OFFSETS
+    true[0] = 0.7815
+    columns = ramp_record(true, cycles=140, hold_cycles=6)
+    time = columns["time"]
+    read = 0.5e-9 + 5 * 2e-9 - th.READ_MARGIN
+    columns["t0"][(time > read - 0.2e-9) & (time < read + 0.1e-9)] = 1.2
+    return true, columns
+
+
+def test_samples_before_the_start_are_left_out():
+    true, columns = early_garbage_record()
+    found, _ = th.parity_thresholds(*th.extract(columns))
+    assert abs(found[1, 0] - true[0]) > 1e-3
+    found, fallbacks = th.parity_thresholds(*th.extract(columns, start=8.5e-9))
+    assert fallbacks == 0
+    assert np.max(np.abs(found - true[None, :])) < 1e-5
+
+
+@pytest.mark.parametrize("start", [2.4e-9, 2.6e-9, 4.4e-9, 4.6e-9])
+def test_a_start_keeps_each_parity_on_its_edges(start):
+    columns = ramp_record(ideal_thresholds() + OFFSETS, cycles=140, hold_cycles=6)
+    vin, decisions, imbalance = th.extract(columns)
+    later, later_decisions, later_imbalance = th.extract(columns, start=start)
+    # edges at 0.5, 2.5 and 4.5 ns: 2 or 4 of them go, never an odd count
+    dropped = len(vin) - len(later)
+    assert dropped == (2 if start < 4.5e-9 else 4)
+    assert np.array_equal(later, vin[dropped:])
+    assert np.array_equal(later_decisions, decisions[:, dropped:])
+
+
+def test_a_start_after_the_record_fails():
+    columns = ramp_record(ideal_thresholds(), cycles=60, hold_cycles=4, ramp_cycles=50)
+    with pytest.raises(RecordError):
+        th.extract(columns, start=1e-6)
+
+
 @pytest.mark.parametrize("shifts", [(0.007, 0.002), (0.002, 0.007), (-0.007, -0.002), (-0.002, 0.007)])
 def test_parity_shifts_read_the_larger_in_either_order(shifts):
     true = ideal_thresholds() + OFFSETS

@@ -112,8 +112,8 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
    * - J
      - The extracted slice made the converter benches 70% slower than the schematic, which the CI budget cannot carry.
      - serious
-     - layout/reduce.py joins fingers into multi-finger devices, joins the rsil segments of each load, drops couplings under 0.1 fF and removes the resistor bodies that Magic extracts as loose nets.
-     - tests/test_reduce.py. The run time section of the README gives the cost of each bench in the whole run.
+     - layout/reduce.py writes alike fingers once with a multiplier, joins the rsil segments of each load, drops couplings under 0.1 fF and removes the resistor bodies that Magic extracts as loose nets. Fingers joined into one multi-finger device of their summed width were tried first and gave the first latch a time constant 11% shorter than Magic's netlist.
+     - tests/test_reduce.py, and the decision bench at tt: 94.5 ps on the reduced netlist against 95.1 ps on Magic's. The run time section of the README gives the cost of each bench in the whole run.
    * - K
      - Drawn on the old wiring, the resized first latch regenerated with 105.8 to 113.5 ps (extracted), above the plan's 100 ps at tt and 110 ps at every corner, because its output tracks crossed the pairs' contact columns and ran beside each other.
      - serious
@@ -154,3 +154,13 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - minor
      - Only the PMOS mirror and the outputs were lengthened, the NMOS side kept short.
      - Startup bench: 14.1 ns at ss_cold (schematic of the bias core).
+   * - S
+     - At ss_cold the first decisions after PD release are not yet the comparators' own, and one wrong early decision of comparator 0 put its ripple shift at 16.3 mV in a clean-clone run.
+     - serious
+     - The ripple estimator leaves out the sampling edges before 12 ns, in whole pairs, and the ripple deck holds VIN at 0.78 V until 16 ns.
+     - Tests ``test_samples_before_the_start_are_left_out`` (a wrong early decision that ties the best step) and ``test_a_start_keeps_each_parity_on_its_edges``. The ripple bench at ss_cold in the clean-clone run.
+   * - T
+     - The first latch regenerates with 125.6 ps at ff_hot_low and 115.2 ps at ff_wcs_hot (extracted), above the slice's 110 ps, at crossings of the specification's ranges that the locked corners do not reach.
+     - minor
+     - Not yet mended.
+     - doc/crossings.md, ``make crossings``. Stands in signoff/pending as crossing_l1_regeneration.

@@ -215,3 +215,9 @@ Trapezoidal integration with a 50 ps largest step still stopped one of the six r
 Run on the crossings configuration at tt, the decision bench gave the first latch a time constant of 84.3 ps on the reduced netlist that the converter benches simulate, against 95.1 ps on Magic's whole extraction.
 Joining fingers into one multi-finger device of their summed width accounts for all of it. With the fingers joined and every coupling kept the bench read 84.9 ps, and with the fingers apart and the couplings under 0.1 fF dropped it read 94.3 ps. Removing the loose resistor bodies and joining the rsil segments moved it by less than 0.2 ps. Why the kit's model treats the joined device differently from its fingers was not traced.
 layout/reduce.py now writes only alike fingers (same width, nets and junction on each net) as one device with a multiplier, which is exact, and keeps every other finger apart. The slice then holds 75 transistors instead of 64, and the bench reads 94.5 ps.
+
+## Ripple shift of 16 mV from the first samples at ss_cold
+
+A clean-clone run read a ripple shift of 16.3 mV at ss_cold, seed 1, where the four other samples that had finished read 1.8 mV or less. The whole figure came from comparator 0 on odd edges with the supply edges before the sampling edges, and every other comparator of that sample read 1.3 mV or less.
+At ss_cold the decisions of the first samples after PD release are not yet the comparators' own: comparator 0 decided 1 at 7.5 ns and 9.5 ns with VIN at 0.77 to 0.78 V, 17 mV below its threshold. On odd edges its decisions then read 0, 1, 0, 1, 1, and the best single step tied between the wrong early flip and the real one, which the estimator settles on the earlier.
+The ripple estimator now leaves out the sampling edges before 12 ns, in whole pairs so that each parity keeps its edges, and the ripple deck holds VIN at 0.78 V until 16 ns, so that every comparator keeps samples of both parities below its threshold. Read again from the same records with the edges before 10 ns left out, the shift at ss_cold, seed 1, is 1.19 mV, and the other samples move by at most 0.06 mV.

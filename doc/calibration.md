@@ -50,9 +50,9 @@ The bound of 0.5 mV is therefore met by the spread of the errors about their mea
 
 ## Cost of the ripple bench
 
-The ripple deck starts its ramp after a 12 ns lead-in instead of 40 ns, because it judges thresholds from t[k] rather than codes with DATA_VALID. With three ramps for each of 2 seeds at 3 corners, the ramp bench's slope of 2.8 mV per sample (137 cycles) came to about 230 CPU-minutes for the whole bench, against 150 CPU-minutes allowed. reltol 2e-3, which took 15 to 18% fewer Newton iterations over 30 ns of the core, and a truncation tolerance of 14 both stopped runs with 'timestep too small' and are not used. Fewer saved nodes gave no measurable saving: over 50 ns of the core, 1 and 56 saved nodes took the same iterations and CPU times within 6% of each other. Gear integration, which the extracted slice needs, costs more again.
+The ripple deck starts its ramp after a lead-in of 12 ns, now 16 ns, instead of 40 ns, because it judges thresholds from t[k] rather than codes with DATA_VALID. Sampling edges before 12 ns are not read (Design failures, "Ripple shift of 16 mV from the first samples at ss_cold"). With three ramps for each of 2 seeds at 3 corners, the ramp bench's slope of 2.8 mV per sample (137 cycles) came to about 230 CPU-minutes for the whole bench, against 150 CPU-minutes allowed. reltol 2e-3, which took 15 to 18% fewer Newton iterations over 30 ns of the core, and a truncation tolerance of 14 both stopped runs with 'timestep too small' and are not used. Fewer saved nodes gave no measurable saving: over 50 ns of the core, 1 and 56 saved nodes took the same iterations and CPU times within 6% of each other. Gear integration, which the extracted slice needs, costs more again.
 
-The ripple ramp therefore rises at twice the ramp bench's slope, 5.6 mV per sample, in 67 cycles, and the parity brackets are 11.2 mV wide. Both slopes were run on the extracted slice at tt with both ripple seeds, gear integration and a 100 ps largest step (`signoff sim signoff/locfa.toml ripple --corner tt`, and the same with the steeper deck):
+The ripple ramp therefore rises at twice the ramp bench's slope, 5.6 mV per sample, in 67 cycles, and the parity brackets are 11.2 mV wide. Both slopes were run with the 12 ns lead-in on the extracted slice, with fingers then joined into multi-finger devices, at tt with both ripple seeds, gear integration and a 100 ps largest step (`signoff sim signoff/locfa.toml ripple --corner tt`, and the same with the steeper deck):
 
 | Figure | 2.8 mV per sample | 5.6 mV per sample |
 |---|---|---|

@@ -7,10 +7,9 @@ own cthresh does. Fingers joined into one multi-finger device of their summed wi
 gave the first latch a time constant 11% shorter than Magic's netlist, so unlike fingers
 stay apart. Loose nets, which touch no device terminal and no port, are removed
 with their capacitors and the 1e15 ohm resistor that ties each to ground: they are
-the rsil resistor bodies, whose capacitance to the substrate the kit's r3_cmc model
-already carries, and under trapezoidal integration they stopped the converter's
-transients with 'timestep too small' at ss_cold. Every other element is kept as
-extracted.
+the resistor bodies, whose capacitance to the substrate the kit's r3_cmc model
+already carries. The rsil segments of a preamp load are joined into one device of
+their summed length, as in the schematic. Every other element is kept as extracted.
 """
 
 import argparse

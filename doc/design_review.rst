@@ -98,7 +98,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - An offset of 4.01 mV over 40 seeds has an upper 95% bound near 5.15 mV, above the specification's 5 mV.
      - serious
      - Larger and longer first-latch track and cross pairs and preamp pair, which cut each pair's share of the offset, at the same tau budget.
-     - Offset bench, 40 seeds at tt: 2.73 mV on the schematic and 2.69 mV on the extracted slice (before the fingers of its reduction were joined). The whole run gives the current figure.
+     - Offset bench, 40 seeds at tt: 2.73 mV on the schematic, and 3.00 mV on the extracted slice in the clean-clone run of the README.
    * - H
      - The converter fixture left t0 to t16 unloaded, though the output NOR is sized for 25 fF, and had no clock tree on ckd and no wire load on the ib lines, pd and pdb.
      - minor
@@ -133,12 +133,12 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - Wider tails scaled with the longer length put active power near 25 mW, above the specification's 22 mW (changed-plan review).
      - serious
      - None needed.
-     - Power bench at tt: 17.2 mW (schematic). The whole run gives the extracted figure.
+     - Power bench at tt: 17.2 mW on the schematic, 16.9 mW on the extracted slice in the clean-clone run.
    * - O
      - The larger preamp pair loads the preamp with more gate capacitance, so its bandwidth falls below the plan's 1.5 GHz (changed-plan review).
      - minor
      - None needed.
-     - benches/slice.sp (schematic): 1.72, 1.73 and 1.69 GHz at tt, ss_cold and ff_hot.
+     - benches/slice.sp (schematic, ``make crossings``): 1.81, 1.80 and 1.77 GHz at tt, ss_cold and ff_hot, but 1.38 GHz at the ff_wcs_hot crossing, which stands in signoff/pending.
    * - P
      - The supply kick into VIN peaks 0.19 to 0.28 ns after a supply edge, so edges 100 ps before the sampling edge may not be the worst alignment (changed-plan review).
      - minor
@@ -153,7 +153,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - The longer bias mirror slows the start-up, so the far slice's tail may settle after the specification's 20 ns at ss_cold (changed-plan review).
      - minor
      - Only the PMOS mirror and the outputs were lengthened, the NMOS side kept short.
-     - Startup bench: 14.1 ns at ss_cold (schematic of the bias core).
+     - Startup bench: 13.9 ns at ss_cold in the clean-clone run (schematic of the bias core).
    * - S
      - At ss_cold the first decisions after PD release are not yet the comparators' own, and one wrong early decision of comparator 0 put its ripple shift at 16.3 mV in a clean-clone run.
      - serious

@@ -14,46 +14,49 @@ t[16:0], ckd --> encoder (SystemVerilog, DVDD) --> CODE[3:0], UNR, OVR, DATA_VAL
 
 ## Results
 
-Every figure below is from the schematic with its estimated wire loads, made by `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone, at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). That run ends in SIGNOFF OPEN: every row it measures is met, and the rows of the model, logic and flow benches, which are not built yet, stand in signoff/pending.
+The figures below come from the whole run of `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone of commit 5161b16 on 2026-12-21, which exited 0 after 49.9 minutes on 8 cores (below, the clean-clone run). Every converter bench simulates the comparator slice as extracted from its layout by Magic (capacitances only, reduced by layout/reduce.py) and the bias core, clock block and PD conditioner as their schematics, which have no layout yet. The corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). The run ends in SIGNOFF OPEN: every row that it measures is met, and the rows of the model, logic and flow benches, which are not built yet, stand in signoff/pending. The same run ends signoff/slice.toml in SIGNOFF PASS, and both planted faults are caught.
 
-| Row | Limit | Figure | Corners |
+| Row | Limit | Figure, extracted slice | Corners |
 |---|---|---|---|
 | ramp: missing codes and flags | 0 | 0 | tt, ss_cold, ff_hot |
 | ramp: reversals | 0 | 0 | tt, ss_cold, ff_hot |
-| ramp: distance from the ideal bin | at most 1 LSB | 0.098 / 0.087 / 0.115 LSB | tt / ss_cold / ff_hot |
-| comparator offset sigma, 40 seeds | at most 5 mV | 4.01 mV | tt |
-| ripple shift, worst of both alignments and parities, 2 seeds, without the encoder's switching current | at most 6 mV | 5.86 mV with the former estimator (see below) | worst at ff_hot |
-| wake-up, PD released to DATA_VALID | at most 40 ns | 32.3 to 34.5 ns | worst at ss_cold |
+| ramp: distance from the ideal bin | at most 1 LSB | 0.046 / 0.014 / 0.112 LSB | tt / ss_cold / ff_hot |
+| comparator offset sigma, 40 seeds | at most 5 mV | 3.00 mV | tt |
+| ripple shift, worst of both alignments and parities, 2 seeds, without the encoder's switching current | at most 6 mV | 1.48 and 1.79 / 1.19 and 1.56 / 1.24 and 1.57 mV | tt / ss_cold / ff_hot, seeds 1 and 2 |
+| wake-up, PD released to DATA_VALID | at most 40 ns | 32.4 to 34.7 ns | worst at ss_cold |
 | codes off by more than 1 LSB while DATA_VALID is high | 0 | 0 | tt, ss_cold, ff_hot |
-| active power from AVDD, REFT and REFB | at most 22 mW | 14.5 mW | tt |
-| AVDD current in PD, clock and VIN running | at most 20 uA | 4.67 uA | ff_hot |
-| far slice tail current within 2% after PD release or supply ramp | at most 20 ns | 8.4 to 11.7 ns | worst at ss_cold |
+| active power from AVDD, REFT and REFB | at most 22 mW | 16.9 mW | tt |
+| AVDD current in PD, clock and VIN running | at most 20 uA | 5.67 uA | ff_hot |
+| far slice tail current within 2% after PD release or supply ramp | at most 20 ns | 11.6 to 13.9 ns | worst at ss_cold |
 | model agreement, metastability, SNDR | | not measured: the model is not built yet | |
 | logic bench, reset test, flow timing and routing, DVDD power | | not measured as signoff rows yet | |
 
-The ripple shift is dominated by supply edges just before the sampling edge rather than at the falling clock edges. The figure in the table comes from the former estimator, which read the first latch 250 ps into regeneration and, with a clean supply, still put even and odd thresholds up to 2.9 mV apart. The estimator now times the first latch's regeneration. Calibrated against a DC bisection of all 17 comparators of both ripple seeds at tt and of seed 1 at ff_hot (`make calibration` and the same command at ff_hot, schematic, see Threshold calibration), it puts clean even and odd thresholds at most 0.35 mV apart and every threshold within 0.32 mV of a common offset of 0.44 to 0.60 mV that cancels in the shift. With it the ripple bench reads 3.15 mV at tt and 3.81 mV at ff_hot with the supply edges before the sampling edge, 1.55 and 1.58 mV with them at the falling clock edges, clean parity differences of 0.22 and 0.35 mV and no bracket falling back (the ripple bench's command under `signoff sim`, seed 1 only, schematic). The former estimator reads 6.06 mV from the same ff_hot records. ss_cold and seed 2 were not run with the new estimator.
+The worst ripple shift of every sample comes with the supply edges 100 ps before the sampling edges. With them at the falling clock edges the shifts are 0.37 to 0.76 mV. Without ripple, even and odd thresholds lie 0.25 to 0.67 mV apart, and no bracket fell back to its middle. The planted fault startup_disconnected reads 40 ns at every corner against the 20 ns of bias_startup, and short_load fails the slice's LVS.
+
+The ripple bench reads each comparator's threshold from a ramp, on even and odd sampling edges apart, by timing the first latch's regeneration inside the bracket where the decision flips (see Threshold calibration). Its ramp rises 5.6 mV per sample, twice the ramp bench's slope, to keep the bench within its share of the CI time. The estimator was calibrated against a DC bisection of the same comparators on the slice's schematic before its resize, on the slower ramp, and its error was not shown to be within 0.5 mV. The steeper ramp was compared only with the slower one, and thresholds agreed within 0.63 mV of a common offset (extracted, tt, both seeds). The calibration stands in signoff/pending.
 
 The encoder's switching current is not simulated yet. The encoder runs in d_cosim and draws no DVDD current, and the proxy of kit cells that is to carry its switched charge waits for the flow's figure, so the ripple row is judged without it.
 
-The wake-up bench now sends its PD pulses 40 ns apart, so that each finds DATA_VALID high. At tt every pulse dropped DATA_VALID, DATA_VALID rose 34.5 ns after the last release and no code was bad (`signoff sim signoff/locfa.toml wakeup --corner tt`, schematic). The table's wake-up figures come from the whole run with the former pulses.
-
-The ramp at tt, judged on every code with DATA_VALID high (`make ramp`, schematic):
+The ramp at tt of the clean-clone run, judged on every code with DATA_VALID high, plotted by locfa/plot.py from that run's table:
 
 ![ramp at tt](doc/ramp_tt.png)
 
-Block benches, schematic, run as plain ngspice decks with the kit's corner models (benches/slice.sp, benches/clock.sp, benches/pd_block.sp, benches/bias_block.sp):
+Block benches, run by `make crossings` (see Crossings of the specification's ranges for three more corners and the command). The decision bench simulates Magic's whole extraction of the slice, the others schematics:
 
 | Figure | tt | ss_cold | ff_hot | Plan budget |
 |---|---|---|---|---|
-| L1 regeneration tau | 71 ps | 64 ps | 85 ps | 100 ps at tt, 110 ps |
-| preamp gain, fixed 40 uA reference | 3.66 | 4.22 | 3.08 | 3.5 to 4 |
-| preamp bandwidth | 1.60 GHz | 1.60 GHz | 1.55 GHz | 1.5 GHz |
-| CML-to-CMOS delay | 178 ps | 203 ps | 176 ps | 200 ps at ss_cold |
+| first-latch regeneration time constant, decision bench, extracted | 95.1 ps | 93.7 ps | 105.0 ps | 100 ps at tt, 110 ps |
+| same, slice bench, schematic | 78.9 ps | 75.9 ps | 90.3 ps | |
+| preamp gain | 3.47 | 3.81 | 3.06 | 3.5 to 4 |
+| preamp bandwidth | 1.81 GHz | 1.80 GHz | 1.77 GHz | 1.5 GHz |
+| top comparator's input pair, margin to saturation at balance | +107 mV | +148 mV | +30 mV | above 0 |
+| latch swings, L1 / L2 / L3 | 0.43 / 0.40 / 0.44 V | 0.39 / 0.37 / 0.40 V | 0.45 / 0.43 / 0.48 V | 0.3 to 0.5 V |
+| CML-to-CMOS delay | 168 ps | 191 ps | 162 ps | 200 ps at ss_cold |
 | ck and ckb cross error | 1.2 ps | 3.1 ps | 4.0 ps | 10 ps |
 | clock skew, middle to far slice | 4.4 ps | 4.4 ps | 4.5 ps | 10 ps |
 | conditioned PD width for a 50 ps pulse | 1.59 ns | 2.08 ns | 1.23 ns | 1 ns |
 
-Three plan budgets are missed in the block benches and do not reach a row of the specification: the CML-to-CMOS delay at ss_cold (203 ps against 200 ps), and the preamp gain at ss_cold and ff_hot with a fixed reference current. The constant-gm bias moves ib by -28% and +38% from tt at those corners, which the gain figures above do not include.
+The preamp gain misses the plan's 3.5 to 4 at tt (3.47) and ff_hot (3.06). No row of the specification depends on it directly, and the offset row, which it helps, is met.
 
 ## Slice layout
 
@@ -65,17 +68,34 @@ The first latch's tail, power-down switch and clock switches are placed ahead of
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wrong decisions, 2 mV either side of the tap, six cycles | 0 | 0 | 0 |
-| wrong decisions, 0.5 mV either side of the tap | 0 | 0 | 0 |
-| first-latch regeneration time constant, extracted | 98.9 ps | 100.4 ps | 106.0 ps |
-| same, schematic | 82.4 ps | 81.6 ps | 91.6 ps |
-| bias current into the slice, in the extracted runs | 38.3 uA | 27.5 uA | 52.6 uA |
+| wrong decisions, 2 mV either side of the tap, six cycles, extracted | 0 | 0 | 0 |
+| first-latch regeneration time constant, extracted | 95.1 ps | 93.7 ps | 105.0 ps |
+| bias current into the slice | 40.3 uA | 30.5 uA | 53.1 uA |
 
-These figures come from benches/slice_decision.sp, the slice alone fed from locfa_bias (its other 16 outputs into diode loads) with the clock through 50 ohm, run by `signoff run signoff/slice.toml` (2 mV and time constant rows) and `signoff sim signoff/slice.toml decision --corner C` with `--at small=0.5m` or `--schematic`. The bias core is simulated as its schematic in every case. The extracted time constant meets the plan's 100 ps at tt and 110 ps at every corner, and signoff/slice.toml holds it to at most 110 ps. Note that the bias core gives the slice 38.3 uA at tt, 4% below the planned 40 uA, so the tt figure is taken at a little less tail current than planned. Magic's extraction of the slice holds 116 devices (92 transistors, 24 resistor segments) against 75 in the schematic. The converter benches simulate it as reduced by layout/reduce.py, with 88 devices (64 multi-finger transistors and the 24 segments) and 329 wiring capacitors.
+These figures come from benches/slice_decision.sp, the slice alone fed from locfa_bias (its other 16 outputs into diode loads) with the clock through 50 ohm, run by `signoff run signoff/slice.toml` in the clean-clone run. The bias core is simulated as its schematic. The extracted time constant meets the plan's 100 ps at tt and 110 ps at every corner, and signoff/slice.toml holds it to at most 110 ps. At two crossings of the specification's ranges it misses that bound (Crossings of the specification's ranges). Magic's extraction of the slice holds 116 devices (92 transistors, 24 resistor segments) against 75 in the schematic. The converter benches simulate it as reduced by layout/reduce.py, which writes alike fingers once with a multiplier, joins each preamp load's seven rsil segments into one device, removes the resistor bodies that Magic extracts as loose nets and drops couplings under 0.1 fF. That leaves 75 transistors, 12 resistors and 300 capacitors, with 388 of the extraction's 446 fF. On the decision bench at tt the reduced netlist gives the first latch a time constant of 94.5 ps against 95.1 ps for Magic's whole extraction.
+
+## Crossings of the specification's ranges
+
+Each block's shortest bench was run once more at ff_hot_low (ff, 1.14 V, 105 C), ss_bcs_cold (ss devices with best-case resistors and capacitors, 1.14 V, -20 C) and ff_wcs_hot (ff devices with worst-case resistors and capacitors, 1.26 V, 105 C), outside CI. doc/crossings.md holds the table and the command. Every block works at every crossing, and every decision there was right. The first latch's time constant misses the slice's bound of 110 ps at ff_hot_low (125.6 ps) and ff_wcs_hot (115.2 ps). At ff_hot_low the top comparator's input pair is out of saturation at balance and the preamp gain is 2.82, and at ff_wcs_hot the preamp bandwidth is 1.38 GHz. Both stand in signoff/pending.
 
 ## Run time
 
-The core, about 1,450 devices with the encoder in d_cosim, takes 4.8 s per clock cycle at tt on one thread (47.6 s for the 10-cycle `cycles` bench, `signoff sim signoff/locfa.toml cycles --corner tt`). A 152-cycle ramp takes 12 minutes alone. The longest run is the ripple bench, whose three ramps run as three single-thread processes side by side. Its ramps now start after a 12 ns lead-in and take 137 cycles, 12.7 CPU-minutes each at tt against 13.6 before, measured while the calibration's other runs shared the machine. That puts the bench at about 230 CPU-minutes in a whole run, above its budget of 150. The whole `signoff run` took 43 minutes on 8 cores (337 CPU-minutes). That `.ci/run` on a clean clone, with the tests and the encoder build, took 46 minutes.
+The converter benches integrate with gear at a 50 ps largest step, because trapezoidal integration stopped runs of the extracted slice at every corner (Design failures, "Trapezoidal ringing on the extracted slice"). In the clean-clone run the benches took these run times, each run's from its deck's start to its last output, summed over its runs:
+
+| Bench | Runs | Run-minutes | Longest run |
+|---|---|---|---|
+| ripple (three ngspice processes in each run) | 6 | 116.1 | 20.7 min |
+| ramp | 3 | 74.1 | 27.4 min |
+| offset | 40 | 60.2 | 1.7 min |
+| wakeup | 3 | 45.2 | 16.8 min |
+| power | 1 | 5.0 | 5.0 min |
+| startup | 3 | 5.4 | 2.0 min |
+| pd | 1 | 1.4 | 1.4 min |
+| planted fault startup_disconnected (startup at three corners) | 3 | at most 5.0 | 99 s for the whole check |
+| signoff/slice.toml (DRC, LVS, extraction, decision bench, fault) | 3 decision runs | at most 1.1 | 65 s for the whole configuration |
+| whole `.ci/run` | | 49.9 minutes on 8 cores | |
+
+The converter benches' run-minutes add up to 307, and at most 313 with the fault and the slice's configuration, within the 360 allowed, and the ripple bench's to 116, within its 150. Each ripple run counts once although it keeps three processes busy, and every run is counted at the wall time it took on a machine that held up to 20 ngspice processes on 8 cores, so that a run alone takes less. The machine's own count over the whole `.ci/run` was 323 CPU-minutes busy and 81 idle. The idle share falls at the end, where the three wake-up runs, which start last because signoff starts the runs in the order of the locked rows, run with few others beside them. The whole run, at 49.9 minutes, has no margin left against its 50 minutes.
 
 ## Using it
 
@@ -83,9 +103,10 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Ma
 
 | Command | What it does |
 |---|---|
-| `make ramp` | installs the Python packages, builds the encoder library, runs the ramp at tt (12 to 16 minutes, with its progress every 16 ns of simulated time), prints each judged code against VIN and writes `build/ramp_tt.png` |
+| `make ramp` | installs the Python packages, builds the encoder library, runs the ramp at tt (about 15 minutes of one core, with its progress every 16 ns of simulated time), prints each judged code against VIN and writes `build/ramp_tt.png` |
 | `make ramp-plot` | writes the committed plot `doc/ramp_tt.png` from the last ramp run, running the ramp first if there is none |
-| `make calibration` | compares the ripple bench's threshold estimator with DC bisections of all 17 comparators at tt, on both ripple seeds, outside CI (about 280 CPU-minutes, 95 minutes on three cores) |
+| `make calibration` | compares the ripple bench's threshold estimator with DC bisections of all 17 comparators at tt, on both ripple seeds, outside CI (about 280 CPU-minutes with trapezoidal integration, more with gear) |
+| `make crossings` | runs each block's bench at the locked corners and three crossings of the specification's ranges, outside CI (doc/crossings.md) |
 | `make test` | installs the Python packages, builds the encoder library, runs the logic benches and the tests of the measurement code |
 | `make layout` | draws the slice with Magic in batch, writes build/layout/locfa_slice.gds and the three-slice stack, extracts the slice and writes the reduced netlist build/layout/locfa_slice.sim.spice |
 | `make layout-gds` | writes the slice GDS and the stack only, as the slice's planted fault is built |
@@ -100,11 +121,11 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Ma
 |---|---|
 | ip/ | SPICE subcircuits: locfa_slice, locfa_bias, locfa_clock, locfa_pd and the analog top locfa_core |
 | rtl/ | the encoder and its d_cosim wrapper |
-| layout/ | the slice's Magic script, the GDS fix for Magic's rppd, the three-slice stack with its schematic, and the plot script |
-| benches/ | ngspice decks, one for each row, the block benches and the bisection deck of the calibration |
+| layout/ | the slice's Magic script, the GDS fix for Magic's rppd, the three-slice stack with its schematic, the reduction of the extraction and the plot script |
+| benches/ | ngspice decks, one for each row, the block benches, the bisection deck of the calibration and the crossings configuration |
 | tb/ | the encoder's self-checking bench and its reset test |
 | locfa/ | measurement code: ramp analysis, threshold extraction, ripple parity, offset and wake-up reading, the calibration, and the start of parallel ngspice runs of one mismatch draw |
-| tests/ | tests of the measurement code, with cases in tests/cases/ |
+| tests/ | tests of the measurement code and of the reduction, with cases in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | calibration/ | the configuration that `make calibration` runs through `signoff sim`, outside CI |
-| doc/ | design review, failure notes, threshold calibration and plots |
+| doc/ | design review, failure notes, threshold calibration, crossings and plots |

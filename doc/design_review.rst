@@ -53,7 +53,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - The extracted core is about 1,000 devices. Three ramps per ripple run pass a 30-minute run limit, and CI comes to about 50 minutes before faults.
      - serious
      - One ripple run per sample; minutes = 45 on the ripple bench; dummies only where matching needs them; the core timed on a 10-cycle run.
-     - The ripple bench runs its three ramps (see case B) as three single-thread processes of one mismatch draw, on a ramp of 5.6 mV per sample. In the clean-clone run of the README the ripple bench took 116 run-minutes and the whole `.ci/run` 49.9 minutes on 8 cores, with the extracted slice and gear integration.
+     - The ripple bench runs its three ramps (see case B) as three single-thread processes of one mismatch draw, on a ramp of 5.6 mV per sample. In the clean-clone run of the README the ripple bench took 116 run-minutes and the whole ``.ci/run`` 49.9 minutes on 8 cores, with the extracted slice and gear integration.
    * - 9
      - Faults run after every other check on a share of the cores. A fault aimed at a long row passes the CI limit.
      - serious

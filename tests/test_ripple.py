@@ -252,3 +252,17 @@ def test_check_runs(tmp_path, status, text, passes):
     else:
         with pytest.raises(RecordError):
             runs.check_runs(tmp_path, {"clean": status})
+
+
+def test_shifts_leave_out_the_samples_before_12_ns(tmp_path, monkeypatch):
+    write_ripple_folder(tmp_path, (0.0, 0.0), (0.0, 0.001))
+    starts = []
+    read = ripple.record_thresholds
+
+    def recording(path, start=0.0):
+        starts.append(start)
+        return read(path, start=start)
+
+    monkeypatch.setattr(ripple, "record_thresholds", recording)
+    assert ripple.shifts(tmp_path)["rising"] == pytest.approx(0.001, abs=1e-5)
+    assert starts == [pytest.approx(12e-9)] * 3

@@ -20,8 +20,8 @@ module locfa_encoder #(
 
   logic [16:0]           sampled;
   logic [18:0]           padded;
-  logic [17:0]           corrected;
-  logic [16:0]           transition;
+  logic [16:0]           corrected;
+  logic [3:0]            gray;
   logic [3:0]            code_next;
   logic                  release_meta;
   logic                  release_sync;
@@ -37,17 +37,24 @@ module locfa_encoder #(
   // majority correction
   assign padded = {1'b0, sampled, 1'b1};
 
-  assign corrected = {1'b0, (padded[16:0] & padded[17:1]) | (padded[17:1] & padded[18:2])
-                           | (padded[16:0] & padded[18:2])};
+  assign corrected = (padded[16:0] & padded[17:1]) | (padded[17:1] & padded[18:2])
+                   | (padded[16:0] & padded[18:2]);
 
-  // one-to-zero lines
-  assign transition = corrected[16:0] & ~corrected[17:1];
+  // gray read-out
+  // Each corrected bit feeds one gray bit. Two bubbles that survive the majority then
+  // move the code by no more than their distance from the edge, where an or-rom of the
+  // one-to-zero lines names a code up to half the range away.
+  assign gray[3] = corrected[8];
+  assign gray[2] = corrected[4] & ~corrected[12];
+  assign gray[1] = (corrected[2] & ~corrected[6]) | (corrected[10] & ~corrected[14]);
+  assign gray[0] = (corrected[1] & ~corrected[3]) | (corrected[5] & ~corrected[7])
+                 | (corrected[9] & ~corrected[11]) | (corrected[13] & ~corrected[15]);
 
-  // or-rom, line 16 reads as 15
-  assign code_next[0] = |(transition & 17'h1_aaaa);
-  assign code_next[1] = |(transition & 17'h1_cccc);
-  assign code_next[2] = |(transition & 17'h1_f0f0);
-  assign code_next[3] = |(transition & 17'h1_ff00);
+  // gray to binary
+  assign code_next[3] = gray[3];
+  assign code_next[2] = gray[3] ^ gray[2];
+  assign code_next[1] = gray[3] ^ gray[2] ^ gray[1];
+  assign code_next[0] = (gray[3] ^ gray[2]) ^ (gray[1] ^ gray[0]);
 
   // output registers
   always_ff @(negedge ckd or posedge pd)

@@ -217,6 +217,36 @@ module locfa_encoder_tb;
       end
   endtask
 
+  // up to two wrong comparators within three places of the edge
+  // A wrong comparator k lies k - level places above the edge or level + 1 - k below it,
+  // and the code error may not exceed the larger of the two distances.
+  task automatic test_double_bubbles();
+    for (int level = -1; level <= 16; level++)
+      for (int first = level - 2; first <= level + 3; first++)
+        for (int second = first; second <= level + 3; second++) begin
+          logic [16:0] bits;
+          int distance;
+          int error;
+          if (first < 0 || second > 16)
+            continue;
+          bits = thermometer(level);
+          bits[first] = ~bits[first];
+          if (second != first)
+            bits[second] = ~bits[second];
+          distance = 0;
+          foreach (bits[k])
+            if (k > level && bits[k] && k - level > distance)
+              distance = k - level;
+            else if (k <= level && !bits[k] && level + 1 - k > distance)
+              distance = level + 1 - k;
+          settle(bits);
+          error = output_level() - level;
+          check(outputs_consistent() && error <= distance && -error <= distance,
+                $sformatf("comparators %0d and %0d wrong at level %0d, error %0d", first, second,
+                          level, error));
+        end
+  endtask
+
   // every comparator stuck at either level
   task automatic test_stuck();
     for (int k = 0; k <= 16; k++)
@@ -246,7 +276,7 @@ module locfa_encoder_tb;
         for (int j = 0; j < 18; j++)
           if (!seen[j])
             missing++;
-        check(sound && missing <= 1,
+        check(sound && missing == 1,
               $sformatf("comparator %0d stuck at %0d, %0d levels missing", k, stuck, missing));
       end
   endtask
@@ -388,6 +418,7 @@ module locfa_encoder_tb;
     test_thermometer();
     test_stream();
     test_bubbles();
+    test_double_bubbles();
     test_stuck();
     test_swapped();
     test_clear();

@@ -64,15 +64,17 @@ ct t 0 25f
 set num_threads=1
 save v(t) v(tap) v(vin_cm) v(xdut.pre_p) v(xdut.pre_n)
 
-* 10 steps over +/-40 mv, to 78 uv, inside one transient, after a lead-in that lets the bias
-* start. vdiff is moved by alter at a falling clock edge while the run is paused,
+* 8 steps over +/-20 mv, to 156 uv, inside one transient, after a lead-in that lets the
+* bias start. The span holds more than six times the 3 mV sigma, and a threshold
+* outside it fails.
+* vdiff is moved by alter at a falling clock edge while the run is paused,
 * never by alterparam and reset, because a reset draws the mismatch again and each
 * step would test another comparator. A step's three samples are read from t in
 * the hold phase, two cycles after each sampling edge.
 let lead = 14n
 let length = 10n
-let low = -0.04
-let high = 0.04
+let low = -0.02
+let high = 0.02
 let step = 0
 let middle = (low + high) / 2
 alter vdiff dc = $&middle
@@ -81,9 +83,9 @@ stop when time > $&until
 
 * a largest step of 100 ps stopped one mismatch draw with 'timestep too small'
 * as the bias boost window closed, so the step is held to 50 ps
-tran 10p 114n 0 50p
+tran 10p 94n 0 50p
 
-while step < 10
+while step < 8
   let start = lead + length * step
   let at1 = start + 4.8n
   let at2 = start + 6.8n
@@ -106,12 +108,12 @@ while step < 10
     let low = middle
   end
   let step = step + 1
-  if step < 10
+  if step < 8
     let middle = (low + high) / 2
     alter vdiff dc = $&middle
     delete all
     let until = lead + length * (step + 1)
-    if step < 9
+    if step < 7
       stop when time > $&until
     end
     resume

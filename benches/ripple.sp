@@ -2,6 +2,11 @@ locfa ramp under a 50 mvpp 250 mhz square wave on avdd
 .include $ROOT/ip/locfa_core.sp
 .include $ROOT/benches/converter.inc
 
+* the encoder's dvdd charge per cycle, a proxy of kit devices sized to the routed
+* encoder, returned through the shared bench ground
+.include $ROOT/ip/locfa_encoder_proxy.sp
+xencoder_proxy ckd dvdd avss locfa_encoder_proxy
+
 * alignment 0 is the clean ramp. Alignment 1 puts the ripple edges at the falling
 * clock edges (even ns), alignment 2 puts them 100 ps before the rising sampling
 * edges (odd ns).
@@ -26,7 +31,7 @@ vpd pd_src 0 pwl(0 {dvdd} 100p 0)
 
 .control
 set num_threads=1
-save v(x1.tap4) v(x1.tap8) v(x1.tap12) v(vin) v(vin_src) v(vin_ramp) v(x1.ck) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(x1.xslice0.l1_p) v(x1.xslice0.l1_n) v(x1.xslice1.l1_p) v(x1.xslice1.l1_n) v(x1.xslice2.l1_p) v(x1.xslice2.l1_n) v(x1.xslice3.l1_p) v(x1.xslice3.l1_n) v(x1.xslice4.l1_p) v(x1.xslice4.l1_n) v(x1.xslice5.l1_p) v(x1.xslice5.l1_n) v(x1.xslice6.l1_p) v(x1.xslice6.l1_n) v(x1.xslice7.l1_p) v(x1.xslice7.l1_n) v(x1.xslice8.l1_p) v(x1.xslice8.l1_n) v(x1.xslice9.l1_p) v(x1.xslice9.l1_n) v(x1.xslice10.l1_p) v(x1.xslice10.l1_n) v(x1.xslice11.l1_p) v(x1.xslice11.l1_n) v(x1.xslice12.l1_p) v(x1.xslice12.l1_n) v(x1.xslice13.l1_p) v(x1.xslice13.l1_n) v(x1.xslice14.l1_p) v(x1.xslice14.l1_n) v(x1.xslice15.l1_p) v(x1.xslice15.l1_n) v(x1.xslice16.l1_p) v(x1.xslice16.l1_n)
+save v(refb_s) v(x1.tap1) v(x1.tap2) v(x1.tap3) v(x1.tap5) v(x1.tap6) v(x1.tap7) v(x1.tap9) v(x1.tap10) v(x1.tap11) v(x1.tap13) v(x1.tap14) v(x1.tap15) v(reft_s) v(x1.tap4) v(x1.tap8) v(x1.tap12) v(vin) v(vin_src) v(vin_ramp) v(x1.ck) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(x1.xslice0.l1_p) v(x1.xslice0.l1_n) v(x1.xslice1.l1_p) v(x1.xslice1.l1_n) v(x1.xslice2.l1_p) v(x1.xslice2.l1_n) v(x1.xslice3.l1_p) v(x1.xslice3.l1_n) v(x1.xslice4.l1_p) v(x1.xslice4.l1_n) v(x1.xslice5.l1_p) v(x1.xslice5.l1_n) v(x1.xslice6.l1_p) v(x1.xslice6.l1_n) v(x1.xslice7.l1_p) v(x1.xslice7.l1_n) v(x1.xslice8.l1_p) v(x1.xslice8.l1_n) v(x1.xslice9.l1_p) v(x1.xslice9.l1_n) v(x1.xslice10.l1_p) v(x1.xslice10.l1_n) v(x1.xslice11.l1_p) v(x1.xslice11.l1_n) v(x1.xslice12.l1_p) v(x1.xslice12.l1_n) v(x1.xslice13.l1_p) v(x1.xslice13.l1_n) v(x1.xslice14.l1_p) v(x1.xslice14.l1_n) v(x1.xslice15.l1_p) v(x1.xslice15.l1_n) v(x1.xslice16.l1_p) v(x1.xslice16.l1_n)
 tran 10p 150n 0 50p
 
 * ladder taps at the start, equal in every alignment when the mismatch is
@@ -37,6 +42,26 @@ let tap4_uv = 1e6 * (tap4 - 0.88)
 let tap8_uv = 1e6 * (tap8 - 0.96)
 let tap12_uv = 1e6 * (tap12 - 1.04)
 echo "fingerprint: $&tap4_uv $&tap8_uv $&tap12_uv"
+
+* every ladder tap at the start, for the behavioural model
+meas tran ladder0 find v(refb_s) at=0
+meas tran ladder1 find v(x1.tap1) at=0
+meas tran ladder2 find v(x1.tap2) at=0
+meas tran ladder3 find v(x1.tap3) at=0
+meas tran ladder4 find v(x1.tap4) at=0
+meas tran ladder5 find v(x1.tap5) at=0
+meas tran ladder6 find v(x1.tap6) at=0
+meas tran ladder7 find v(x1.tap7) at=0
+meas tran ladder8 find v(x1.tap8) at=0
+meas tran ladder9 find v(x1.tap9) at=0
+meas tran ladder10 find v(x1.tap10) at=0
+meas tran ladder11 find v(x1.tap11) at=0
+meas tran ladder12 find v(x1.tap12) at=0
+meas tran ladder13 find v(x1.tap13) at=0
+meas tran ladder14 find v(x1.tap14) at=0
+meas tran ladder15 find v(x1.tap15) at=0
+meas tran ladder16 find v(reft_s) at=0
+echo "taps: $&ladder0 $&ladder1 $&ladder2 $&ladder3 $&ladder4 $&ladder5 $&ladder6 $&ladder7 $&ladder8 $&ladder9 $&ladder10 $&ladder11 $&ladder12 $&ladder13 $&ladder14 $&ladder15 $&ladder16"
 
 let square = v(vin_src) - v(vin_ramp)
 let vin = v(vin) - square

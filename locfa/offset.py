@@ -13,7 +13,7 @@ import numpy as np
 
 from .records import RecordError
 
-STEPS = 10
+STEPS = 8
 FIELDS = ("step", "middle", "first", "second", "third", "vtap", "common", "spread")
 
 
@@ -45,7 +45,7 @@ def decision(row, supply):
     return bool(np.count_nonzero(levels > 0.5 * supply) >= 2)
 
 
-def offset(rows, supply, span=0.04):
+def offset(rows, supply, span=0.02):
     """Input-referred offset in volts."""
     low, high = -span, span
     for row in rows[:STEPS]:

@@ -105,7 +105,7 @@ def crossing_times(time, signal, edges, window, level):
     return result
 
 
-def imbalances(time, latches, edges, window, tau=None):
+def imbalances(time, latches, edges, window, tau=None, minimum_growth=MINIMUM_GROWTH):
     """Signed first-latch imbalance of every comparator and sample, and the regeneration tau.
 
     Each sample's output crosses LOW_SHARE and HIGH_SHARE of the latch's swing at t1
@@ -135,9 +135,9 @@ def imbalances(time, latches, edges, window, tau=None):
         crossings_low.append(first)
         crossings_high.append(second)
     if tau is None:
-        if len(growth) < MINIMUM_GROWTH:
+        if len(growth) < minimum_growth:
             raise RecordError(f"the first latch regenerates cleanly on {len(growth)} samples, "
-                              f"fewer than {MINIMUM_GROWTH}")
+                              f"fewer than {minimum_growth}")
         tau = float(np.median(growth))
 
     result = np.zeros((len(latches), len(edges)))
@@ -148,7 +148,7 @@ def imbalances(time, latches, edges, window, tau=None):
     return result, tau
 
 
-def extract(columns, comparators=COMPARATORS, start=0.0):
+def extract(columns, comparators=COMPARATORS, start=0.0, minimum_growth=MINIMUM_GROWTH):
     """Sample values of a ramp record: vin, decisions and first-latch imbalances per sampling edge.
 
     The decision of the sample taken at rising edge n is read from the hold latch just
@@ -173,7 +173,8 @@ def extract(columns, comparators=COMPARATORS, start=0.0):
     vin = np.interp(edges, time, columns["vin"])
     level = 0.5 * (np.min(columns["ck"]) + np.max(columns["ck"]))
     decisions = np.array([np.interp(read, time, columns[f"t{k}"]) > level for k in range(comparators)]).astype(int)
-    imbalance, _ = imbalances(time, [columns[f"l1_{k}"] for k in range(comparators)], edges, half_period)
+    imbalance, _ = imbalances(time, [columns[f"l1_{k}"] for k in range(comparators)], edges, half_period,
+                              minimum_growth=minimum_growth)
     return vin, decisions, imbalance
 
 

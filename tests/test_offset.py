@@ -10,9 +10,9 @@ SUPPLY = 1.2
 
 
 def bisection_log(path, threshold, vtap=0.9604, common=0.96, bad_step=None, level=None, digits=12,
-                  input_error=0.0, steps=10):
+                  input_error=0.0, steps=8):
     """Log lines of a comparator whose input-referred threshold is vtap + threshold."""
-    low, high = -0.04, 0.04
+    low, high = -0.02, 0.02
     lines = ["some ngspice output"]
     for step in range(steps):
         middle = 0.5 * (low + high)
@@ -32,15 +32,15 @@ def bisection_log(path, threshold, vtap=0.9604, common=0.96, bad_step=None, leve
     return path
 
 
-@pytest.mark.parametrize("threshold", [0.0032, -0.0032, 0.0171])
+@pytest.mark.parametrize("threshold", [0.0032, -0.0032, 0.0151])
 def test_known_offset_is_read_with_its_sign(tmp_path, threshold):
     rows = off.read_steps(bisection_log(tmp_path / "run.log", threshold))
-    assert off.offset(rows, SUPPLY) == pytest.approx(threshold, abs=4e-5)
+    assert off.offset(rows, SUPPLY) == pytest.approx(threshold, abs=8e-5)
 
 
 def test_offset_is_referred_to_the_tap(tmp_path):
     rows = off.read_steps(bisection_log(tmp_path / "run.log", 0.002, vtap=0.9550))
-    assert off.offset(rows, SUPPLY) == pytest.approx(0.002, abs=4e-5)
+    assert off.offset(rows, SUPPLY) == pytest.approx(0.002, abs=8e-5)
 
 
 
@@ -52,8 +52,8 @@ def test_undecided_step_fails(tmp_path):
 
 
 def test_one_flipped_cycle_takes_the_majority(tmp_path):
-    rows = off.read_steps(bisection_log(tmp_path / "run.log", 0.002, bad_step=7, level="flip"))
-    assert off.offset(rows, SUPPLY) == pytest.approx(0.002, abs=4e-5)
+    rows = off.read_steps(bisection_log(tmp_path / "run.log", 0.002, bad_step=6, level="flip"))
+    assert off.offset(rows, SUPPLY) == pytest.approx(0.002, abs=8e-5)
 
 
 def test_threshold_outside_the_range_fails(tmp_path):
@@ -82,7 +82,7 @@ def test_missing_log_fails(tmp_path):
 
 def test_six_digit_log_is_read(tmp_path):
     rows = off.read_steps(bisection_log(tmp_path / "run.log", -0.0061, digits=6))
-    assert off.offset(rows, SUPPLY) == pytest.approx(-0.0061, abs=4e-5)
+    assert off.offset(rows, SUPPLY) == pytest.approx(-0.0061, abs=8e-5)
 
 
 def test_case_of_a_run_that_stopped_fails():
@@ -97,15 +97,15 @@ def test_command_prints_the_offset_in_millivolts(tmp_path, capsys):
     assert off.main([str(path)]) == 0
     printed = figures(capsys.readouterr().out)
     assert set(printed) == {"offset_mv"}
-    assert printed["offset_mv"] == pytest.approx(-4.3, abs=0.04)
+    assert printed["offset_mv"] == pytest.approx(-4.3, abs=0.08)
 
 
 
-@pytest.mark.parametrize("threshold, passes", [(0.019, True), (-0.019, True), (0.06, False), (-0.06, False)])
+@pytest.mark.parametrize("threshold, passes", [(0.019, True), (-0.019, True), (0.04, False), (-0.04, False)])
 def test_search_range_on_both_sides(tmp_path, threshold, passes):
     rows = off.read_steps(bisection_log(tmp_path / "run.log", threshold))
     if passes:
-        assert off.offset(rows, SUPPLY) == pytest.approx(threshold, abs=4e-5)
+        assert off.offset(rows, SUPPLY) == pytest.approx(threshold, abs=8e-5)
     else:
         with pytest.raises(RecordError):
             off.offset(rows, SUPPLY)
@@ -115,7 +115,7 @@ def test_search_range_on_both_sides(tmp_path, threshold, passes):
 def test_logged_input_against_the_search(tmp_path, error, passes):
     rows = off.read_steps(bisection_log(tmp_path / "run.log", 0.002, input_error=error))
     if passes:
-        assert off.offset(rows, SUPPLY) == pytest.approx(0.002, abs=4e-5)
+        assert off.offset(rows, SUPPLY) == pytest.approx(0.002, abs=8e-5)
     else:
         with pytest.raises(RecordError):
             off.offset(rows, SUPPLY)
@@ -139,7 +139,7 @@ def test_majority_in_either_order():
         assert not off.decision(dict(step=0, first=levels[0], second=levels[1], third=levels[2]), SUPPLY)
 
 
-@pytest.mark.parametrize("steps", [9, 11])
+@pytest.mark.parametrize("steps", [7, 9])
 def test_wrong_step_count_fails(tmp_path, steps):
     path = bisection_log(tmp_path / "run.log", 0.002, steps=steps)
     with pytest.raises(RecordError):

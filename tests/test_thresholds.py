@@ -196,6 +196,15 @@ def test_too_few_clean_regenerations_fail():
         th.imbalances(time, [latch], edges, 1e-9)
 
 
+def test_a_smaller_growth_count_is_held_as_given():
+    time, latch, edges = growing_latch(STARTS[:4])
+    clean = len(STARTS[:4])
+    imbalance, tau = th.imbalances(time, [latch], edges, 1e-9, minimum_growth=2)
+    assert imbalance.shape == (1, clean)
+    with pytest.raises(RecordError):
+        th.imbalances(time, [latch], edges, 1e-9, minimum_growth=clean + 1)
+
+
 def test_latch_without_swing_fails():
     time, latch, edges = growing_latch(STARTS, swing=0.03)
     with pytest.raises(RecordError):

@@ -19,6 +19,11 @@ RATE = 500e6
 HALF_PERIOD = 0.5 / RATE
 IDEAL_TAPS = REFB + LSB * np.arange(COMPARATORS)
 
+# A decision counts as resolved only when L3 starts its phase at 20 mV or more,
+# from where the CML-to-CMOS stage and the hold latch give t before the encoder
+# captures it. A search at tt found 5.9 mV enough, so the window is conservative.
+RESOLVE_START = 0.020
+
 # a sine 0.5 dB below full scale, at the bin nearest to half the rate
 SINE_LEVEL_DB = -0.5
 SINE_POINTS = 4096

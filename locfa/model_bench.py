@@ -133,7 +133,7 @@ def converter(folder):
     comparator = model.Comparator(
         gains=(blocks["l1_gain"], blocks["l2_gain"], blocks["l3_gain"]),
         taus=(blocks["l1_tau"], blocks["l2_tau"], blocks["l3_tau"]),
-        resolve=blocks["resolve_start"],
+        resolve=model.RESOLVE_START,
         noise=blocks["noise"],
         bandwidth=blocks["pre_bw"],
         offset_sigma=draw_sigma(draws, "static_offset_uv"),

@@ -17,8 +17,9 @@ LAYOUT    := build/layout
 RAMP_RUN  := build/signoff/locfa.sim.ramp/spec/ramp/tt
 RAMP_TABLE := $(RAMP_RUN)/ramp_codes.txt
 CALIBRATION_RUN := build/signoff/locfa.calibration.sim.calibration/spec/calibration
+MODEL_RUN := build/model/spec/model/tt
 
-.PHONY: all deps cosim tb tb-encoder tb-reset test ramp ramp-plot calibration signoff layout layout-gds layout-png crossings clean
+.PHONY: all deps cosim tb tb-encoder tb-reset test ramp ramp-plot calibration signoff layout layout-gds layout-png crossings model model-record sine wakeup-plot clean
 
 all: cosim tb
 
@@ -44,6 +45,30 @@ $(RAMP_TABLE):
 # the committed plot, from the last ramp run
 ramp-plot: $(RAMP_TABLE)
 	$(PYTHON) -m locfa.plot $(RAMP_TABLE) doc/ramp_tt.png --title "ramp, extracted slice, tt" > /dev/null
+
+# the model bench at tt: block runs, the transistor ramp and the model's figures,
+# about 10 CPU-minutes on three cores
+model: deps cosim layout
+	$(SIGNOFF) sim signoff/locfa.toml model --corner tt --out build/model
+
+# long records of the model from the last model run: 200 offset draws of the
+# linearity and a 65536-point near-Nyquist spectrum, with their plot under build/
+model-record: $(MODEL_RUN)/parameters.json
+	$(PYTHON) -m locfa.model_record $< --plot build/model_record.png
+
+$(MODEL_RUN)/parameters.json:
+	$(MAKE) model
+
+# the extracted converter on a coherent near-Nyquist sine at tt against the model,
+# outside CI, about 20 CPU-minutes
+sine: deps cosim layout $(MODEL_RUN)/parameters.json
+	$(SIGNOFF) sim signoff/locfa.toml sine --corner tt --out build/sine
+	$(PYTHON) -m locfa.sine build/sine/spec/sine/tt/sine.txt --parameters $(MODEL_RUN)/parameters.json
+
+# the wake-up sequence at tt from a signoff run's record
+wakeup-plot:
+	$(PYTHON) -m locfa.plot_wakeup build/signoff/locfa/spec/wakeup/tt/wakeup.txt build/wakeup_tt.png \
+		--title "wake-up, extracted slice, tt"
 
 # threshold estimator against dc bisections of both ripple seeds at tt, outside
 # CI: about 280 CPU-minutes, 95 minutes on three cores

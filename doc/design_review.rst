@@ -164,3 +164,28 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - minor
      - Not yet mended.
      - doc/crossings.md, ``make crossings``. Stands in signoff/pending as crossing_l1_regeneration.
+   * - U
+     - Two wrong comparators near the thermometer edge leave two one-to-zero lines, and the OR-ROM names the OR of their codes: level 8 with comparators 7 and 10 wrong reads 15.
+     - serious
+     - Gray read-out of the corrected bits, each bit feeding one Gray bit, then Gray to binary. The error of such a pattern is at most the farther wrong comparator's distance from the edge.
+     - Logic bench (``logic.failures``): every pattern of up to two wrong comparators within three places of the edge at every level, the bound checked on the RTL's own codes, and the RTL against the model cycle by cycle. tb/locfa_encoder_tb.sv (test_double_bubbles), tests/test_encoder.py. The planted fault majority_bypassed fails the logic bench.
+   * - V
+     - A slip in the core's wiring that moves the thresholds by less than 1 LSB passes every conversion row, and a model fitted to the converter's own taps would follow it.
+     - serious
+     - The model builds its thresholds from the ladder as drawn and from block runs of one slice, never from the converter's taps, and is held to the transistor ramp within 0.15 LSB at every corner.
+     - Model bench (``model.threshold_error_lsb``). The planted fault kelvin_sense_misplaced joins REFB_S to the first ladder node instead of tap 0, pulls the lower taps down by up to 9.7 mV and reads 0.504 LSB at tt (make model on a patched copy).
+   * - W
+     - The routed encoder switches 3.3 pC per cycle, ten times the 0.3 pC assumed, with 10 to 13 mA peaks after the falling ckd edge, about 5 to 6 mV across the shared 0.5 ohm ground.
+     - serious
+     - A DVDD current proxy of kit devices, sized to the flow's switched charge, clocked by ckd and returned through the shared ground, runs in every ripple ramp.
+     - Flow bench (``flow.switched_charge_pc``), benches/encoder_proxy.sp (3.30, 3.37 and 3.19 pC per cycle at tt, ss and ff against 3.29 pC), ripple bench.
+   * - X
+     - A model of static thresholds misses the converter's ramp by up to 0.147 LSB at ff_hot, where the thresholds read 1.1 to 2.9 mV above the taps, against the 0.15 LSB of model_agreement.
+     - serious
+     - The model adds the shift that one slice shows on the same ramp through 850 ohm, read at three input levels by the same estimator.
+     - Model bench at every corner. The remaining part at ff_hot, up to 2.2 mV at the bottom of the range, is not traced (Design failures, "A static model behind the ramp's thresholds").
+   * - Y
+     - The capture of a late decision is slow: t reaches 0.7 of the supply about 1 ns after L3 passes 20 mV, so L3 adds little regeneration, and the unresolved window is near 1e-10 V.
+     - minor
+     - None. The metastability row is a stretch row. The model counts a decision as resolved only when L3 starts its phase at 20 mV or more.
+     - Model bench (``model.error_rate``, ``model.window_v``).

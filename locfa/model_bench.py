@@ -163,7 +163,9 @@ def run_all(folder, header, netlist, root, pdk_root):
         seeded = (Path(folder) / f"header{seed}.sp").resolve()
         seeded.write_text(mismatch_header(header, seed))
         decks[f"offset{seed}"] = deck(OFFSET_DECK, seeded, netlist)
-    _, statuses = run_decks(decks, folder, root, pdk_root, parallel=3)
+    cpu, statuses = run_decks(decks, folder, root, pdk_root, parallel=3)
+    print(f"model: {len(decks)} runs, {sum(cpu.values()) / 60:.1f} CPU-minutes, "
+          f"the transistor ramp {cpu['ramp'] / 60:.1f}", file=sys.stderr)
     check_runs(folder, statuses)
 
 

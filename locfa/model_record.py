@@ -82,28 +82,32 @@ def main(argv=None):
     return 0
 
 
-def plot(converter, spectrum, path):
+def plot(converter, spectrum, path, seed=1):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    nominal = np.zeros(model.COMPARATORS)
-    vin, levels = model.ramp_levels(converter, nominal, True)
+    rng = np.random.default_rng(seed)
+    offsets = (rng.normal(0, converter.comparator.offset_sigma, model.COMPARATORS)
+               + model.ladder_draw(converter.ladder_sigma, rng))
+    vin, levels = model.ramp_levels(converter, offsets, True)
     widths = np.array([np.count_nonzero(levels == level) for level in range(16)]) * (vin[1] - vin[0])
-    thresholds = converter.taps
+    transitions = np.array([vin[np.nonzero(levels >= level)[0][0]] for level in range(model.COMPARATORS)])
     figure, axes = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
     axes[0].plot(range(16), widths / model.LSB - 1, "o-", label="DNL")
-    axes[0].plot(range(17), (thresholds - model.IDEAL_TAPS) / model.LSB, "s-", label="INL")
+    axes[0].plot(range(17), (transitions - model.IDEAL_TAPS) / model.LSB, "s-", label="INL")
     axes[0].set_xlabel("code")
     axes[0].set_ylabel("LSB")
-    axes[0].set_title("model, nominal thresholds")
-    axes[0].legend()
+    axes[0].set_title(f"model, one draw of {1e3 * converter.comparator.offset_sigma:.2f} mV offset sigma",
+                      fontsize=9)
+    axes[0].grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=8)
     frequency = np.arange(spectrum.size) / POINTS * model.RATE / 1e6
     axes[1].plot(frequency, spectrum, lw=0.4)
     axes[1].set_xlabel("MHz")
     axes[1].set_ylabel("dBFS")
     axes[1].set_ylim(-140, 5)
-    axes[1].set_title("model, 65536-point near-Nyquist sine")
+    axes[1].set_title("model, 65536-point near-Nyquist sine", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 

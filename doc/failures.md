@@ -221,3 +221,17 @@ layout/reduce.py now writes only alike fingers (same width, nets and junction on
 A clean-clone run read a ripple shift of 16.3 mV at ss_cold, seed 1, where the four other samples that had finished read 1.8 mV or less. The whole figure came from comparator 0 on odd edges with the supply edges before the sampling edges, and every other comparator of that sample read 1.3 mV or less.
 At ss_cold the decisions of the first samples after PD release are not yet the comparators' own: comparator 0 decided 1 at 7.5 ns and 9.5 ns with VIN at 0.77 to 0.78 V, 17 mV below its threshold. On odd edges its decisions then read 0, 1, 0, 1, 1, and the best single step tied between the wrong early flip and the real one, which the estimator settles on the earlier.
 The ripple estimator now leaves out the sampling edges before 12 ns, in whole pairs so that each parity keeps its edges, and the ripple deck holds VIN at 0.78 V until 16 ns, so that every comparator keeps samples of both parities below its threshold. Read again from the same records with the edges before 10 ns left out, the shift at ss_cold, seed 1, is 1.19 mV, and the other samples move by at most 0.06 mV.
+
+## Double bubbles read half the range away
+
+A reading of the encoder found that two wrong comparators near the thermometer edge, which the majority does not remove, leave two one-to-zero lines, and the OR-ROM then names the OR of their codes. At level 8 with comparators 7 and 10 wrong it read 15.
+The read-out is now Gray-coded straight from the corrected bits, each bit feeding one Gray bit, and converted to binary. With up to two wrong comparators within three places of the edge the code is off by no more than the farther one's distance from the edge, and the same pattern reads 6. The logic bench checks every such pattern on the RTL. A single bubble still costs nothing, and a clean thermometer reads as before.
+
+## A static model behind the ramp's thresholds
+
+Read by the ripple bench's estimator on its own ramp (5.6 mV per sample, no mismatch, extracted slice), the thresholds stood 0.5 to 1.4 mV above the ladder taps at tt and ss_cold and 1.1 to 2.9 mV above them at ff_hot, the most at the bottom of the range. A model of the taps alone missed them by up to 0.166 LSB at ff_hot, against the 0.15 LSB of model_agreement. A DC bisection of comparators 1, 8 and 15 in the converter at ff_hot read -0.95, -0.55 and -0.55 mV, so the shift belongs to the moving input and its reading, not to the static threshold.
+One slice driven on the same ramp through 850 ohm, which moves VIN with its own kick as the 17 slices move it through the bench's 50 ohm, shows 0.9 to 1.5 mV of it, with a lag that halves on a ramp of half the slope and turns negative on a falling ramp. The model now adds that slice's shift, read by the same estimator at 0.80, 0.96 and 1.12 V. The rest at ff_hot, up to 2.2 mV at the bottom of the range, is a property of the whole converter that one slice does not show; its cause was not traced. A ramp of twice the slope (11.2 mV per sample), tried to save CPU time, left 0.169 LSB at ff_hot and was dropped.
+
+## Block deck of the model stopped at ss_cold and ff_hot
+
+The first comparator block deck set the regenerating latches by .ic at an operating point with ck high, which failed its gmin and source stepping at ss_cold and fell back to a transient start that ignores .ic. The deck now starts every latch that its input drives at that phase's own operating point and keeps ngspice's default vntol. Its search for the third latch's resolution level did not converge at ss_cold and ff_hot, where t rose with L3 near balance at ff_hot and did not rise within 2 ns at ss_cold, so it was removed. The model counts a decision as resolved only when L3 starts its phase at 20 mV or more, where the search at tt had found 5.9 mV enough.

@@ -109,7 +109,7 @@ def draw_sigma(logs, name):
 def slice_threshold(folder):
     """Threshold of the one slice of a model ramp run, on even and odd samples (V)."""
     columns = read_wrdata(Path(folder) / "ramp.txt", ("time", "vin", "ck", "t0", "l1_0"))
-    vin, decisions, imbalance = extract(columns, comparators=1, start=FIRST_SAMPLE, minimum_growth=2)
+    vin, decisions, imbalance = extract(columns, comparators=1, start=FIRST_SAMPLE, minimum_growth=1)
     found, fallbacks = parity_thresholds(vin, decisions, imbalance)
     if fallbacks:
         raise RecordError(f"{folder}: the slice's bracket fell back to its middle")

@@ -124,3 +124,23 @@ def test_agreement_takes_the_worst_comparator_of_either_parity(order):
     assert model_bench.agreement(converter(), measured) == pytest.approx(2e-3)
     measured[1 - order, 11] -= 2e-3
     assert model_bench.agreement(converter(), measured) == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("text", ["", "time vin ck t0 l1_0\n", "time vin ck t0 l1_0\n0 0.1 0 0 0\n1e-9 0.2 x 0 0\n"])
+def test_a_truncated_or_garbled_slice_ramp_fails(tmp_path, text):
+    (tmp_path / "ramp.txt").write_text(text)
+    with pytest.raises(RecordError):
+        model_bench.slice_threshold(tmp_path)
+
+
+def test_a_missing_slice_ramp_fails(tmp_path):
+    with pytest.raises(RecordError):
+        model_bench.slice_threshold(tmp_path)
+
+
+@pytest.mark.parametrize("threshold", [0.0123, -0.0071])
+def test_slice_threshold_known_answer(tmp_path, threshold):
+    from recordgen import ramp_record, write_wrdata
+    columns = ramp_record([threshold], cycles=40, hold_cycles=8, ramp_cycles=20, v_start=-0.056, v_stop=0.056)
+    write_wrdata(tmp_path / "ramp.txt", {name: columns[name] for name in ("time", "vin", "ck", "t0", "l1_0")})
+    assert model_bench.slice_threshold(tmp_path) == pytest.approx([threshold, threshold], abs=2e-5)

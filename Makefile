@@ -19,7 +19,7 @@ RAMP_TABLE := $(RAMP_RUN)/ramp_codes.txt
 CALIBRATION_RUN := build/signoff/locfa.calibration.sim.calibration/spec/calibration
 MODEL_RUN := build/model/spec/model/tt
 
-.PHONY: all deps cosim tb tb-encoder tb-reset test ramp ramp-plot calibration signoff layout layout-gds layout-png crossings model model-record sine wakeup-plot clean
+.PHONY: all deps cosim tb tb-encoder tb-reset test ramp ramp-plot calibration signoff layout layout-gds layout-png crossings model model-record sine wakeup-plot doc-plots clean
 
 all: cosim tb
 
@@ -68,6 +68,12 @@ sine: deps cosim layout $(MODEL_RUN)/parameters.json
 # the wake-up sequence at tt from a signoff run's record
 wakeup-plot:
 	$(PYTHON) -m locfa.plot_wakeup build/signoff/locfa/spec/wakeup/tt/wakeup.txt build/wakeup_tt.png \
+		--title "wake-up, extracted slice, tt"
+
+# the committed plots of the model's records and of the wake-up sequence
+doc-plots: $(MODEL_RUN)/parameters.json
+	$(PYTHON) -m locfa.model_record $< --plot doc/model_tt.png --draws 1 > /dev/null
+	$(PYTHON) -m locfa.plot_wakeup build/signoff/locfa/spec/wakeup/tt/wakeup.txt doc/wakeup_tt.png \
 		--title "wake-up, extracted slice, tt"
 
 # threshold estimator against dc bisections of both ripple seeds at tt, outside

@@ -2,6 +2,10 @@ locfa ramp under a 50 mvpp 250 mhz square wave on avdd
 .include $ROOT/ip/locfa_core.sp
 .include $ROOT/benches/converter.inc
 
+* 1 tohm from every node to ground. With the encoder's current proxy one ramp at
+* ss_cold stopped at 81 ns with 'timestep too small', and with this it ran through.
+.options rshunt=1e12
+
 * the encoder's dvdd charge per cycle, a proxy of kit devices sized to the routed
 * encoder, returned through the shared bench ground
 .include $ROOT/ip/locfa_encoder_proxy.sp

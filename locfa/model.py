@@ -127,7 +127,7 @@ def sine_record(converter, offsets, rng, majority=True, points=SINE_POINTS, cycl
     """Codes of the coherent sine, and the ideal levels of the same samples.
 
     The preamp's first-order response scales and delays the sine alike in every
-    comparator; the ideal levels are taken from the sine at the pins.
+    comparator, and the ideal levels are taken from the sine at the pins.
     """
     amplitude, centre, frequency = sine(points=points, cycles=cycles)
     comparator = converter.comparator

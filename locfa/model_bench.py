@@ -3,7 +3,7 @@ gives the thresholds that the model must match.
 
 Every run is made here, at the corner that signoff gives, side by side with one thread
 each. The static offset runs draw their mismatch from the kit's mismatch sections with
-fixed seeds; every other run is nominal.
+fixed seeds, and every other run is nominal.
 """
 
 import argparse
@@ -20,7 +20,7 @@ from .blocks import read_parameters
 from .records import RecordError, read_wrdata
 from .ripple import FIRST_SAMPLE
 from .runs import check_runs, deck, run_decks
-from .thresholds import MAX_FALLBACKS, extract, parity_thresholds, record_thresholds
+from .thresholds import MAX_FALLBACKS, extract, parity_thresholds
 
 RAMP_DECK = "benches/ripple.sp"
 SLICE_DECK = "benches/model_slice.sp"
@@ -35,8 +35,17 @@ PROXY = "xencoder_proxy ckd dvdd avss locfa_encoder_proxy"
 # e = 10 mV (R_hi - R_lo) / (R_hi + R_lo), so sigma_e = 10 mV sigma_r / sqrt(2)
 HALF_SEGMENT_VOLTS = 0.01 / np.sqrt(2)
 
-# the transistor ramp: 0.78 to 1.14 V from 16 to 144 ns
+# The transistor ramp runs in two halves side by side, each with the deck's lead-in,
+# at the ripple bench's slope of 5.6 mV per sample: comparators 0 to 8 on the lower
+# half and 9 to 16 on the upper, each at least 30 mV inside its half.
 RAMP_SLOPE = 0.36 / 128e-9
+RAMP_LINE = "vvin vin_ramp 0 pwl(0 0.78 16n 0.78 144n 1.14)"
+TRAN_LINE = "tran 10p 150n 0 50p"
+RAMP_HALVES = {
+    "ramp_low": (0.78, range(0, 9)),
+    "ramp_high": (0.93, range(9, 17)),
+}
+HALF_SPAN = 0.21
 MISMATCH_SECTIONS = re.compile(r"^(\.lib\s+\S+\s+)((?:mos|res|cap|hbt)_[a-z]+)\s*$", re.IGNORECASE)
 
 
@@ -145,17 +154,34 @@ def converter(folder):
                            ladder_sigma=draw_sigma(draws, "ladder_error_uv") / HALF_SEGMENT_VOLTS)
 
 
+def half_thresholds(path, comparators):
+    """Parity thresholds of some comparators from a ramp record that flips only those."""
+    columns = read_wrdata(path, ("time", "vin", "ck") + tuple(f"t{k}" for k in comparators)
+                          + tuple(f"l1_{k}" for k in comparators))
+    chosen = {name: columns[name] for name in ("time", "vin", "ck")}
+    for index, k in enumerate(comparators):
+        chosen[f"t{index}"] = columns[f"t{k}"]
+        chosen[f"l1_{index}"] = columns[f"l1_{k}"]
+    return parity_thresholds(*extract(chosen, comparators=len(comparators), start=FIRST_SAMPLE))
+
+
 def agreement(converter, measured):
     """Largest distance between the model's and the ramp's thresholds, both parities (V)."""
     return float(np.max(np.abs(measured - model.ramp_thresholds(converter, RAMP_SLOPE))))
 
 
 def run_all(folder, header, netlist, root, pdk_root):
-    decks = {
-        "ramp": deck(RAMP_DECK, header, netlist, {PROXY: "* the encoder's current is left out, as on the ramp bench"}),
+    decks = {}
+    ramp_end = 16e-9 + HALF_SPAN / RAMP_SLOPE
+    for name, (start, _) in RAMP_HALVES.items():
+        decks[name] = deck(RAMP_DECK, header, netlist, {
+            PROXY: "* the encoder's current is left out, as on the ramp bench",
+            RAMP_LINE: f"vvin vin_ramp 0 pwl(0 {start} 16n {start} {ramp_end:.4g} {start + HALF_SPAN:.4g})",
+            TRAN_LINE: f"tran 10p {ramp_end + 6e-9:.4g} 0 50p"})
+    decks.update({
         "slice": deck(SLICE_DECK, header, netlist),
         "clock": deck(CLOCK_DECK, header, netlist, {".include $ROOT/ip/locfa_clock.sp": "* clock from the cells"}),
-    }
+    })
     for index, level in enumerate(SLICE_RAMP_LEVELS):
         decks[f"slice_ramp{index}"] = deck(SLICE_RAMP_DECK, header, netlist,
                                            {".param vcm=0.96 period=2n": f".param vcm={level} period=2n"})
@@ -164,20 +190,24 @@ def run_all(folder, header, netlist, root, pdk_root):
         seeded.write_text(mismatch_header(header, seed))
         decks[f"offset{seed}"] = deck(OFFSET_DECK, seeded, netlist)
     cpu, statuses = run_decks(decks, folder, root, pdk_root, parallel=3)
+    ramp = sum(cpu[name] for name in RAMP_HALVES)
     print(f"model: {len(decks)} runs, {sum(cpu.values()) / 60:.1f} CPU-minutes, "
-          f"the transistor ramp {cpu['ramp'] / 60:.1f}", file=sys.stderr)
+          f"the transistor ramp {ramp / 60:.1f}", file=sys.stderr)
     check_runs(folder, statuses)
 
 
 def figures(folder):
     folder = Path(folder)
     converter_model = converter(folder)
-    measured, fallbacks = record_thresholds(folder / "ramp" / "ramp.txt", start=FIRST_SAMPLE)
+    halves = [half_thresholds(folder / name / "ramp.txt", comparators)
+              for name, (_, comparators) in RAMP_HALVES.items()]
+    measured = np.hstack([found for found, _ in halves])
+    fallbacks = sum(count for _, count in halves)
     if fallbacks > MAX_FALLBACKS:
         raise RecordError(f"{fallbacks} brackets fell back to their middle, more than {MAX_FALLBACKS}")
     stats = model.statistics(converter_model)
     unresolved = model.unresolved_rate(converter_model)
-    core_taps = ladder_taps(folder / "ramp" / "run.log")
+    core_taps = ladder_taps(folder / "ramp_low" / "run.log")
     result = {
         "threshold_error_lsb": agreement(converter_model, measured) / model.LSB,
         "core_tap_error_mv": 1e3 * float(np.max(np.abs(core_taps - model.IDEAL_TAPS))),

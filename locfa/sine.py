@@ -35,7 +35,7 @@ def coherent_codes(columns, first, points, level=1.2):
 def aperture(columns, edges, codes):
     """Delay from the sampling edge at which VIN's ideal codes best match the codes.
 
-    Returns the delay and VIN at the edges moved by it; the first of equal matches wins.
+    Returns the delay and VIN at the edges moved by it. The first of equal matches wins.
     """
     scores = [np.abs(codes - ideal_code(np.interp(edges + delay, columns["time"], columns["vin"]))).sum()
               for delay in DELAYS]

@@ -144,3 +144,23 @@ def test_slice_threshold_known_answer(tmp_path, threshold):
     columns = ramp_record([threshold], cycles=40, hold_cycles=8, ramp_cycles=20, v_start=-0.056, v_stop=0.056)
     write_wrdata(tmp_path / "ramp.txt", {name: columns[name] for name in ("time", "vin", "ck", "t0", "l1_0")})
     assert model_bench.slice_threshold(tmp_path) == pytest.approx([threshold, threshold], abs=2e-5)
+
+
+@pytest.mark.parametrize("start, comparators", [(0.78, range(0, 9)), (0.93, range(9, 17))])
+def test_half_thresholds_read_their_comparators(tmp_path, start, comparators):
+    from recordgen import ramp_record, write_wrdata
+    true = model.IDEAL_TAPS + 0.003 * np.sin(1.3 * np.arange(17))
+    columns = ramp_record(true, cycles=48, hold_cycles=8, ramp_cycles=38, v_start=start, v_stop=start + 0.21)
+    path = write_wrdata(tmp_path / "ramp.txt", columns)
+    found, fallbacks = model_bench.half_thresholds(path, comparators)
+    assert fallbacks == 0
+    assert found.shape == (2, len(comparators))
+    assert found == pytest.approx(np.vstack([true[list(comparators)]] * 2), abs=2e-5)
+
+
+def test_half_thresholds_refuse_a_comparator_that_never_flips(tmp_path):
+    from recordgen import ramp_record, write_wrdata
+    columns = ramp_record(model.IDEAL_TAPS, cycles=48, hold_cycles=8, ramp_cycles=38, v_start=0.78, v_stop=0.99)
+    path = write_wrdata(tmp_path / "ramp.txt", columns)
+    with pytest.raises(RecordError):
+        model_bench.half_thresholds(path, range(0, 12))

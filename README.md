@@ -111,6 +111,10 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Ma
 | `make layout` | draws the slice with Magic in batch, writes build/layout/locfa_slice.gds and the three-slice stack, extracts the slice and writes the reduced netlist build/layout/locfa_slice.sim.spice |
 | `make layout-gds` | writes the slice GDS and the stack only, as the slice's planted fault is built |
 | `make layout-png` | writes the slice plot `doc/slice_layout.png` |
+| `make model` | runs the model bench at tt (block runs, the transistor ramp and the model's figures, about 10 CPU-minutes on three cores) into build/model |
+| `make model-record` | long records of the model from that run: linearity over 200 offset draws and a 65536-point near-Nyquist spectrum, with `build/model_record.png` |
+| `make sine` | runs the extracted converter on a coherent near-Nyquist sine at tt (about 20 CPU-minutes) and compares its SNDR with the model's, outside CI (doc/model.md) |
+| `make wakeup-plot` | plots the wake-up record at tt of the last `make signoff` run into `build/wakeup_tt.png` |
 | `make signoff` | runs `signoff run` on every configuration in signoff/, as CI does |
 
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending, which lists every row, block and fault that is not met or not built yet, each with its reason.
@@ -119,13 +123,14 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Ma
 
 | Folder | Contents |
 |---|---|
-| ip/ | SPICE subcircuits: locfa_slice, locfa_bias, locfa_clock, locfa_pd and the analog top locfa_core |
+| ip/ | SPICE subcircuits: locfa_slice, locfa_bias, locfa_clock, locfa_pd, the analog top locfa_core and the encoder's DVDD current proxy |
 | rtl/ | the encoder and its d_cosim wrapper |
+| flow/ | the encoder's OpenROAD flow: configuration, constraints, the script that the flow bench runs and its report reader |
 | layout/ | the slice's Magic script, the GDS fix for Magic's rppd, the three-slice stack with its schematic, the reduction of the extraction and the plot script |
-| benches/ | ngspice decks, one for each row, the block benches, the bisection deck of the calibration and the crossings configuration |
-| tb/ | the encoder's self-checking bench and its reset test |
-| locfa/ | measurement code: ramp analysis, threshold extraction, ripple parity, offset and wake-up reading, the calibration, and the start of parallel ngspice runs of one mismatch draw |
-| tests/ | tests of the measurement code and of the reduction, with cases in tests/cases/ and the planted faults in tests/faults/ |
+| benches/ | ngspice decks, one for each row, the block benches and block runs of the model, the bisection deck of the calibration, the sine deck and the crossings configuration |
+| tb/ | the encoder's self-checking bench, the vector bench of the logic bench and the reset test |
+| locfa/ | the behavioural model and its bench, the encoder's model and the logic bench, and the measurement code: ramp analysis, threshold extraction, ripple parity, offset and wake-up reading, the sine's SNDR, the calibration, and the start of parallel ngspice runs of one mismatch draw |
+| tests/ | tests of the model, the measurement code, the flow reports and the reduction, with cases in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | calibration/ | the configuration that `make calibration` runs through `signoff sim`, outside CI |
-| doc/ | design review, failure notes, threshold calibration, crossings and plots |
+| doc/ | datasheet, behavioural model, design review, failure notes, threshold calibration, crossings and plots |

@@ -235,3 +235,7 @@ One slice driven on the same ramp through 850 ohm, which moves VIN with its own 
 ## Block deck of the model stopped at ss_cold and ff_hot
 
 The first comparator block deck set the regenerating latches by .ic at an operating point with ck high, which failed its gmin and source stepping at ss_cold and fell back to a transient start that ignores .ic. The deck now starts every latch that its input drives at that phase's own operating point and keeps ngspice's default vntol. Its search for the third latch's resolution level did not converge at ss_cold and ff_hot, where t rose with L3 near balance at ff_hot and did not rise within 2 ns at ss_cold, so it was removed. The model counts a decision as resolved only when L3 starts its phase at 20 mV or more, where the search at tt had found 5.9 mV enough.
+
+## Ripple ramp stopped with the encoder's current proxy
+
+With the DVDD current proxy of the encoder in the ripple deck, a clean-clone run (commit f48306b) stopped the ramp of ss_cold, seed 1, with the supply edges before the sampling edges, at 81.5 ns with 'timestep too small'. The five other samples ran through and read 1.23 to 1.76 mV. Rerun alone, the same deck ran through with a largest step of 25 ps, with reltol 5e-4, and with a 1 Tohm shunt from every node to ground (rshunt), each at about the same CPU time. On the clean ramp the shunt moved the thresholds by at most 0.32 mV at tt and 0.01 uV at ff_hot, so the ripple deck now sets rshunt = 1e12. Why that one run stopped was not traced.

@@ -18,12 +18,12 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - A latch tau of 40 ps is out of reach with 2.5 kohm rsil loads and about 30 fF per output node (gm R near 1.8 gives 90 to 112 ps). Shrinking L1 to chase it raises the offset.
      - serious
      - Tau budget of 100 ps at tt and 110 ps at every corner, swing 0.3 to 0.5 V, L1 devices of at least 0.5 um2.
-     - Slice block bench (benches/slice.sp) prints L1 tau: 78.9, 75.9 and 90.3 ps at tt, ss_cold and ff_hot (schematic), and the slice's decision bench 95.1, 93.7 and 105.0 ps (extracted, ``make crossings``). The latch bench of the model, at every corner, is not yet built.
+     - Slice block bench (benches/slice.sp) prints L1 tau: 78.9, 75.9 and 90.3 ps at tt, ss_cold and ff_hot (schematic), and the slice's decision bench 95.1, 93.7 and 105.0 ps (extracted, ``make crossings``). The model's block deck (benches/model_slice.sp) gives each latch's small-signal tau in its own phase: 92.9, 122.6 and 75.6 ps for L1, L2 and L3 at tt, 102.9, 129.0 and 79.7 ps at ff_hot (extracted, clean-clone run).
    * - 2
      - Thresholds read from L1's output at the sampling edge miss the cross-coupled pair's offset, so a comparator of 5.3 mV sigma can read 3 to 5 mV.
      - serious
      - Offset from a DC bisection of VIN on t[k]. Ramp thresholds from the decision flip, refined a fixed time into regeneration and never moved outside the decision's bracket.
-     - Offset bench (bisection on the decision), 4.01 mV sigma over 40 seeds at tt. The ramp estimator times the first latch's regeneration through two levels, which leaves out the cross-coupled pair's own offset (test ``test_imbalance_ignores_the_cross_pair_offset``), and falls back to the bracket's middle when the latch disagrees with the decision (``test_latch_zero_outside_the_bracket_falls_back_and_is_counted``). ``make calibration`` compares it with a DC bisection of all 17 comparators of both ripple seeds at tt, and the same command was run on seed 1 at ff_hot (see Threshold calibration). Not yet: the calibration at ss_cold.
+     - Offset bench (bisection on the decision), 2.99 mV sigma over 40 seeds at tt in the clean-clone run (4.01 mV before the slice was resized). The ramp estimator times the first latch's regeneration through two levels, which leaves out the cross-coupled pair's own offset (test ``test_imbalance_ignores_the_cross_pair_offset``), and falls back to the bracket's middle when the latch disagrees with the decision (``test_latch_zero_outside_the_bracket_falls_back_and_is_counted``). ``make calibration`` compares it with a DC bisection of all 17 comparators of both ripple seeds at tt, and the same command was run on seed 1 at ff_hot (see Threshold calibration). Not yet: the calibration at ss_cold.
    * - 3
      - A fit over all samples of a ramp under a two-period ripple averages +7 / -7 mV to nothing and passes a failing seed.
      - serious
@@ -53,17 +53,17 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - The extracted core is about 1,000 devices. Three ramps per ripple run pass a 30-minute run limit, and CI comes to about 50 minutes before faults.
      - serious
      - One ripple run per sample; minutes = 45 on the ripple bench; dummies only where matching needs them; the core timed on a 10-cycle run.
-     - The ripple bench runs its three ramps (see case B) as three single-thread processes of one mismatch draw, on a ramp of 5.6 mV per sample. In the clean-clone run of the README the ripple bench took 116 run-minutes and the whole ``.ci/run`` 49.9 minutes on 8 cores, with the extracted slice and gear integration.
+     - The ripple bench runs its three ramps (see case B) as three single-thread processes of one mismatch draw, on a ramp of 5.6 mV per sample. In the clean-clone run of the README, with the model bench, the flow and the encoder's current proxy added, the ripple bench took 101 run-minutes and the whole ``.ci/run`` 46.6 minutes on 8 cores, 309 CPU-minutes busy. The offset search spans 40 mV in 8 steps (156 uV) instead of 80 mV in 10 (78 uV), which shortens each run from 114 to 94 ns of simulated time.
    * - 9
      - Faults run after every other check on a share of the cores. A fault aimed at a long row passes the CI limit.
      - serious
      - Every fault aims at a short row: offset_sigma, bias_startup, pd_current, the slice's LVS or logic_bench.
-     - startup_disconnected is caught by bias_startup and short_load by the slice's LVS, in the clean-clone run. The faults aimed at the model and the logic bench are on the pending list.
+     - In the clean-clone run startup_disconnected is caught by bias_startup, short_load by the slice's LVS, majority_bypassed by logic_bench and kelvin_sense_misplaced by model_agreement. The last reruns the model bench at three corners, 12.2 run-minutes, which the two halves of its transistor ramp keep short.
    * - 10
      - The d_cosim encoder draws no DVDD current, so the ripple bench never simulates the encoder switching (about 0.3 pC per edge, 2 mV on the shared ground).
      - minor
      - Kit cells clocked by ckd on DVDD, sized to the routed encoder's switched charge, stated as a proxy.
-     - Not yet: the proxy waits for the flow's switched-charge figure and is on the pending list.
+     - The routed encoder switches 3.29 pC per cycle, not 0.3 pC (case W). ip/locfa_encoder_proxy.sp carries it in the ripple bench.
    * - A
      - ngspice applies alterparam only after a reset, and a reset draws the mismatch again, so each bisection step tests another comparator and 40 seeds of 7 mV read about 4.5 mV.
      - serious
@@ -173,19 +173,19 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - A slip in the core's wiring that moves the thresholds by less than 1 LSB passes every conversion row, and a model fitted to the converter's own taps would follow it.
      - serious
      - The model builds its thresholds from the ladder as drawn and from block runs of one slice, never from the converter's taps, and is held to the transistor ramp within 0.15 LSB at every corner.
-     - Model bench (``model.threshold_error_lsb``). The planted fault kelvin_sense_misplaced joins REFB_S to the first ladder node instead of tap 0, pulls the lower taps down by up to 9.7 mV and reads 0.504 LSB at tt (make model on a patched copy).
+     - Model bench (``model.threshold_error_lsb``). The planted fault kelvin_sense_misplaced joins REFB_S to the first ladder node instead of tap 0, pulls the lower taps down by up to 9.7 mV and reads 0.43 to 0.55 LSB at the three corners in the clean-clone run, while every conversion row passes.
    * - W
      - The routed encoder switches 3.3 pC per cycle, ten times the 0.3 pC assumed, with 10 to 13 mA peaks after the falling ckd edge, about 5 to 6 mV across the shared 0.5 ohm ground.
      - serious
      - A DVDD current proxy of kit devices, sized to the flow's switched charge, clocked by ckd and returned through the shared ground, runs in every ripple ramp.
-     - Flow bench (``flow.switched_charge_pc``), benches/encoder_proxy.sp (3.30, 3.37 and 3.19 pC per cycle at tt, ss and ff against 3.29 pC), ripple bench.
+     - Flow bench (``flow.switched_charge_pc``), benches/encoder_proxy.sp (3.30, 3.37 and 3.19 pC per cycle at tt, ss and ff against 3.29 pC), ripple bench with the proxy: 0.97 to 1.75 mV in the clean-clone run.
    * - X
      - A model of static thresholds misses the converter's ramp by up to 0.147 LSB at ff_hot, where the thresholds read 1.1 to 2.9 mV above the taps, against the 0.15 LSB of model_agreement.
      - serious
      - The model adds the shift that one slice shows on the same ramp through 850 ohm, read at three input levels by the same estimator.
-     - Model bench at every corner. The remaining part at ff_hot, up to 2.2 mV at the bottom of the range, is not traced (Design failures, "A static model behind the ramp's thresholds").
+     - Model bench at every corner: 0.035, 0.050 and 0.109 LSB at tt, ss_cold and ff_hot in the clean-clone run. The remaining part at ff_hot, up to 2.2 mV at the bottom of the range, is not traced (Design failures, "A static model behind the ramp's thresholds").
    * - Y
      - The capture of a late decision is slow: t reaches 0.7 of the supply about 1 ns after L3 passes 20 mV, so L3 adds little regeneration, and the unresolved window is near 1e-10 V.
      - minor
      - None. The metastability row is a stretch row. The model counts a decision as resolved only when L3 starts its phase at 20 mV or more.
-     - Model bench (``model.error_rate``, ``model.window_v``).
+     - Model bench (``model.error_rate``, ``model.window_v``): 1.8e-8, 1.6e-8 and 4.7e-8 errors per sample at tt, ss_cold and ff_hot in the clean-clone run, against the stretch row's 1e-12.

@@ -2,7 +2,7 @@
 
 LOCFA is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2, built from sg13_lv devices at 1.2 V. It is one sub-converter of the ADC-based receiver of an optical-link chip and sits beside that chip's DSP, so its thresholds are designed to hold while the supplies ripple.
 
-Seventeen comparator slices compare VIN (0.80 to 1.12 V, LSB 20 mV) with the taps of an rppd ladder that runs between Kelvin-sensed references. Each slice has an NMOS preamp with rsil loads and a cascade of three CML latches on alternate clock phases, so that regeneration runs for three half cycles, followed by a CML-to-CMOS stage and a CMOS hold latch. The cascade and the majority correction of the encoder follow "A 400-MHz Input Flash Converter with Error Correction". A constant-gm bias core with power-down feeds every slice, and a SystemVerilog encoder removes bubbles, flags UNR and OVR and raises DATA_VALID once codes are good after a power-down.
+Seventeen comparator slices compare VIN (0.80 to 1.12 V, LSB 20 mV) with the taps of an rppd ladder that runs between Kelvin-sensed references. Each slice has an NMOS preamp with rsil loads and a cascade of three CML latches on alternate clock phases, so that regeneration runs for three half cycles, followed by a CML-to-CMOS stage and a CMOS hold latch. The cascade and the majority correction of the encoder follow "A 400-MHz Input Flash Converter with Error Correction". A constant-gm bias core with power-down feeds every slice, and a SystemVerilog encoder removes bubbles by a majority of three, reads the thermometer out in Gray code, flags UNR and OVR and raises DATA_VALID once codes are good after a power-down. A behavioural model in Python, built from block simulations at each corner, predicts the thresholds, the linearity, the SNDR and the error rate, and the encoder goes through the kit's OpenROAD flow.
 
 ```
 VIN (50 ohm) --+--> slice 0 ... slice 16 : preamp > L1 > L2 > L3 > CML-to-CMOS > hold latch --> t[16:0]
@@ -14,28 +14,39 @@ t[16:0], ckd --> encoder (SystemVerilog, DVDD) --> CODE[3:0], UNR, OVR, DATA_VAL
 
 ## Results
 
-The figures below come from the whole run of `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone of commit 5161b16 on 2026-12-21, which exited 0 after 49.9 minutes on 8 cores (below, the clean-clone run). Every converter bench simulates the comparator slice as extracted from its layout by Magic (capacitances only, reduced by layout/reduce.py) and the bias core, clock block and PD conditioner as their schematics, which have no layout yet. The corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). The run ends in SIGNOFF OPEN: every row that it measures is met, and the rows of the model, logic and flow benches, which are not built yet, stand in signoff/pending. The same run ends signoff/slice.toml in SIGNOFF PASS, and both planted faults are caught.
+The figures below come from the whole run of `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone of commit 94cd06f on 2026-12-21, which exited 0 after 46.6 minutes on 8 cores (below, the clean-clone run). Every converter bench simulates the comparator slice as extracted from its layout by Magic (capacitances only, reduced by layout/reduce.py) and the bias core, clock block and PD conditioner as their schematics, which have no layout yet, which is why signoff reports the rows as met "on the schematic". The corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). The run ends signoff/locfa.toml in SIGNOFF PASS: every binding row is met at every corner it names, and of the two stretch rows the metastability row is missed. The same run ends signoff/slice.toml in SIGNOFF PASS, and all four planted faults are caught. signoff/pending still lists three items of the project's own (see below).
 
-| Row | Limit | Figure, extracted slice | Corners |
-|---|---|---|---|
-| ramp: missing codes and flags | 0 | 0 | tt, ss_cold, ff_hot |
-| ramp: reversals | 0 | 0 | tt, ss_cold, ff_hot |
-| ramp: distance from the ideal bin | at most 1 LSB | 0.046 / 0.014 / 0.112 LSB | tt / ss_cold / ff_hot |
-| comparator offset sigma, 40 seeds | at most 5 mV | 3.00 mV | tt |
-| ripple shift, worst of both alignments and parities, 2 seeds, without the encoder's switching current | at most 6 mV | 1.48 and 1.79 / 1.19 and 1.56 / 1.24 and 1.57 mV | tt / ss_cold / ff_hot, seeds 1 and 2 |
-| wake-up, PD released to DATA_VALID | at most 40 ns | 32.4 to 34.7 ns | worst at ss_cold |
-| codes off by more than 1 LSB while DATA_VALID is high | 0 | 0 | tt, ss_cold, ff_hot |
-| active power from AVDD, REFT and REFB | at most 22 mW | 16.9 mW | tt |
-| AVDD current in PD, clock and VIN running | at most 20 uA | 5.67 uA | ff_hot |
-| far slice tail current within 2% after PD release or supply ramp | at most 20 ns | 11.6 to 13.9 ns | worst at ss_cold |
-| model agreement, metastability, SNDR | | not measured: the model is not built yet | |
-| logic bench, reset test, flow timing and routing, DVDD power | | not measured as signoff rows yet | |
+| Row | Limit | Figure | Corners | Source |
+|---|---|---|---|---|
+| ramp: missing codes and flags | 0 | 0 | tt, ss_cold, ff_hot | extracted |
+| ramp: reversals | 0 | 0 | tt, ss_cold, ff_hot | extracted |
+| ramp: distance from the ideal bin | at most 1 LSB | 0.046 / 0.014 / 0.112 LSB | tt / ss_cold / ff_hot | extracted |
+| comparator offset sigma, 40 seeds | at most 5 mV | 2.99 mV | tt | extracted |
+| ripple shift, worst of both alignments and parities, encoder current proxy on DVDD | at most 6 mV | 1.46 and 1.75 / 0.97 and 1.50 / 1.23 and 1.60 mV | tt / ss_cold / ff_hot, seeds 1 and 2 | extracted |
+| wake-up, PD released to DATA_VALID | at most 40 ns | 32.4 to 34.7 ns | worst at ss_cold | extracted |
+| codes off by more than 1 LSB while DATA_VALID is high | 0 | 0 | tt, ss_cold, ff_hot | extracted |
+| active power from AVDD, REFT and REFB | at most 22 mW | 16.9 mW | tt | extracted |
+| AVDD current in PD, clock and VIN running | at most 20 uA | 5.67 uA | ff_hot | extracted |
+| far slice tail current within 2% after PD release or supply ramp | at most 20 ns | 11.6 to 13.9 ns | worst at ss_cold | schematic |
+| model thresholds against the transistor ramp | at most 0.15 LSB | 0.035 / 0.050 / 0.109 LSB | tt / ss_cold / ff_hot | model against extracted |
+| errors above 1 LSB per sample (stretch) | at most 1e-12 | 1.8e-8 / 1.6e-8 / 4.7e-8, missed | tt / ss_cold / ff_hot | model |
+| SNDR, near-Nyquist sine, worst of 20 offset draws (stretch) | at least 23 dB | 24.62 / 24.64 / 24.55 dB | tt / ss_cold / ff_hot | model |
+| encoder against the model, failed checks | 0 | 0 (2767 cycles, 2723 bound checks) | | RTL |
+| unknown outputs after reset in Icarus | 0 | 0 | | RTL |
+| worst setup slack, slow library, 5% derate | at least 0 ns | 0.104 ns | | routed encoder |
+| worst hold slack, fast library, 5% derate | at least 0 ns | 0.102 ns | | routed encoder |
+| router violations | 0 | 0 | | routed encoder |
+| encoder DVDD power, random input (stretch, no limit) | | 1.98 mW | typical library | routed encoder |
 
-The worst ripple shift of every sample comes with the supply edges 100 ps before the sampling edges. With them at the falling clock edges the shifts are 0.37 to 0.76 mV. Without ripple, even and odd thresholds lie 0.25 to 0.67 mV apart, and no bracket fell back to its middle. The planted fault startup_disconnected reads 40 ns at every corner against the 20 ns of bias_startup, and short_load fails the slice's LVS.
+The worst ripple shift of every sample comes with the supply edges 100 ps before the sampling edges, and no bracket fell back to its middle. The planted faults are caught as follows: startup_disconnected reads 40 ns at every corner against the 20 ns of bias_startup, kelvin_sense_misplaced reads 0.43 to 0.55 LSB against the 0.15 LSB of model_agreement, majority_bypassed gives 1320 failed checks on the logic bench, and short_load fails the slice's LVS.
+
+signoff/pending lists what is still open, and CI prints it: the calibration of the ripple bench's threshold estimator against a DC bisection, whose error has not been shown within 0.5 mV (below), and two crossings of the specification's ranges outside the locked corners, where the first latch regenerates more slowly than the slice's 110 ps and the preamp misses its plan budgets (Crossings of the specification's ranges). No binding row stands there.
 
 The ripple bench reads each comparator's threshold from a ramp, on even and odd sampling edges apart, by timing the first latch's regeneration inside the bracket where the decision flips (see Threshold calibration). Its ramp rises 5.6 mV per sample, twice the ramp bench's slope, to keep the bench within its share of the CI time. The estimator was calibrated against a DC bisection of the same comparators on the slice's schematic before its resize, on the slower ramp, and its error was not shown to be within 0.5 mV. The steeper ramp was compared only with the slower one, and thresholds agreed within 0.63 mV of a common offset (extracted, tt, both seeds). The calibration stands in signoff/pending.
 
-The encoder's switching current is not simulated yet. The encoder runs in d_cosim and draws no DVDD current, and the proxy of kit cells that is to carry its switched charge waits for the flow's figure, so the ripple row is judged without it.
+The encoder runs in every converter bench as a digital co-simulation that draws no current. In the ripple bench its DVDD charge is carried by a proxy of kit devices (ip/locfa_encoder_proxy.sp), clocked by ckd and sized to the routed encoder's 3.29 pC per cycle, which returns through the shared 0.5 ohm ground. The ripple figures above are taken with that proxy, not with the encoder's own transistors. The other converter benches run without it.
+
+The model, its parameters and its long records are described in doc/model.md, and the macro's figures are gathered in doc/datasheet.md. The model holds every threshold of the transistor ramp within 0.109 LSB. Its error rate misses the stretch row by four orders of magnitude at every corner, because a late decision reaches t only about 1 ns after the third latch passes 20 mV, so that the third latch adds little regeneration. A transistor run of the extracted converter on a 246 MHz sine at tt, outside CI, gives an SNDR of 24.1 dB on 128 samples against 25.1 dB for ideal codes of the same samples, which is also what the static model gives for them (Behavioural model).
 
 The ramp at tt of the clean-clone run, judged on every code with DATA_VALID high, plotted by locfa/plot.py from that run's table:
 
@@ -84,18 +95,23 @@ The converter benches integrate with gear at a 50 ps largest step, because trape
 
 | Bench | Runs | Run-minutes | Longest run |
 |---|---|---|---|
-| ripple (three ngspice processes in each run) | 6 | 116.1 | 20.7 min |
-| ramp | 3 | 74.1 | 27.4 min |
-| offset | 40 | 60.2 | 1.7 min |
-| wakeup | 3 | 45.2 | 16.8 min |
-| power | 1 | 5.0 | 5.0 min |
-| startup | 3 | 5.4 | 2.0 min |
+| ripple (three ngspice processes in each run) | 6 | 100.8 | 18.1 min |
+| ramp | 3 | 57.8 | 20.5 min |
+| wakeup | 3 | 43.6 | 14.9 min |
+| model (up to three processes in each run: two halves of the transistor ramp and 37 block runs) | 3 | 25.1 | 8.4 min |
+| offset | 40 | 25.0 | 0.9 min |
+| power | 1 | 5.2 | 5.2 min |
+| startup | 3 | 5.3 | 1.9 min |
+| flow | 1 | 2.5 | 2.5 min |
 | pd | 1 | 1.4 | 1.4 min |
-| planted fault startup_disconnected (startup at three corners) | 3 | at most 5.0 | 99 s for the whole check |
-| signoff/slice.toml (DRC, LVS, extraction, decision bench, fault) | 3 decision runs | at most 1.1 | 65 s for the whole configuration |
-| whole `.ci/run` | | 49.9 minutes on 8 cores | |
+| logic | 1 | 0.5 | 0.5 min |
+| planted fault kelvin_sense_misplaced (model at three corners) | 3 | 12.2 | 4.1 min |
+| planted fault startup_disconnected (startup at three corners) | 3 | 3.3 | 1.1 min |
+| planted fault majority_bypassed (logic) | 1 | 0.3 | 0.3 min |
+| signoff/slice.toml (DRC, LVS, extraction, decision bench, fault) | 3 decision runs | at most 1 | 46 s for the whole configuration |
+| whole `.ci/run` | | 46.6 minutes on 8 cores | |
 
-The converter benches' run-minutes add up to 307, and at most 313 with the fault and the slice's configuration, within the 360 allowed, and the ripple bench's to 116, within its 150. Each ripple run counts once although it keeps three processes busy, and every run is counted at the wall time it took on a machine that held up to 20 ngspice processes on 8 cores, so that a run alone takes less. The machine's own count over the whole `.ci/run` was 323 CPU-minutes busy and 81 idle. The idle share falls at the end, where the three wake-up runs, which start last because signoff starts the runs in the order of the locked rows, run with few others beside them. The whole run, at 49.9 minutes, has no margin left against its 50 minutes.
+The run-minutes add up to 283, and at most 284 with the slice's configuration, within the 360 allowed, and the ripple bench's to 101, within its 150. Each ripple and model run counts once although it keeps up to three processes busy, and every run is counted at the wall time that it took on a machine that held more ngspice processes than cores. The machine's own count over the whole `.ci/run` was 309 CPU-minutes busy and 59 idle. The offset bench now searches 40 mV in 8 steps of its bisection (to 156 uV) instead of 80 mV in 10 (to 78 uV), 94 ns of simulated time per seed instead of 114. Its two seeds that were run both ways moved by 39 uV (tt, seeds 1 and 2). The model bench reports its own CPU time: 11.8, 12.8 and 12.2 CPU-minutes at tt, ss_cold and ff_hot, of which its transistor ramp took 9.1, 9.0 and 9.5.
 
 ## Using it
 
@@ -113,7 +129,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Ma
 | `make layout-png` | writes the slice plot `doc/slice_layout.png` |
 | `make model` | runs the model bench at tt (block runs, the transistor ramp and the model's figures, about 10 CPU-minutes on three cores) into build/model |
 | `make model-record` | long records of the model from that run: linearity over 200 offset draws and a 65536-point near-Nyquist spectrum, with `build/model_record.png` |
-| `make sine` | runs the extracted converter on a coherent near-Nyquist sine at tt (about 20 CPU-minutes) and compares its SNDR with the model's, outside CI (doc/model.md) |
+| `make sine` | runs the extracted converter on a coherent near-Nyquist sine at tt (about 20 CPU-minutes) and compares its SNDR with the model's, outside CI (Behavioural model) |
 | `make wakeup-plot` | plots the wake-up record at tt of the last `make signoff` run into `build/wakeup_tt.png` |
 | `make signoff` | runs `signoff run` on every configuration in signoff/, as CI does |
 

@@ -229,7 +229,7 @@ The read-out is now Gray-coded straight from the corrected bits, each bit feedin
 
 ## A static model behind the ramp's thresholds
 
-Read by the ripple bench's estimator on its own ramp (5.6 mV per sample, no mismatch, extracted slice), the thresholds stood 0.5 to 1.4 mV above the ladder taps at tt and ss_cold and 1.1 to 2.9 mV above them at ff_hot, the most at the bottom of the range. A model of the taps alone missed them by up to 0.166 LSB at ff_hot, against the 0.15 LSB of model_agreement. A DC bisection of comparators 1, 8 and 15 in the converter at ff_hot read -0.95, -0.55 and -0.55 mV, so the shift belongs to the moving input and its reading, not to the static threshold.
+Read by the ripple bench's estimator on its own ramp (5.6 mV per sample, no mismatch, extracted slice), the thresholds stood 0.5 to 1.4 mV above the ladder taps at tt and ss_cold and 1.1 to 2.9 mV above them at ff_hot, the most at the bottom of the range. A model of the taps alone missed them by up to 0.147 LSB at ff_hot, and by 0.166 LSB with the encoder's current proxy in the ramp, against the 0.15 LSB of model_agreement. A DC bisection of comparators 1, 8 and 15 in the converter at ff_hot read -0.95, -0.55 and -0.55 mV, so the shift belongs to the moving input and its reading, not to the static threshold.
 One slice driven on the same ramp through 850 ohm, which moves VIN with its own kick as the 17 slices move it through the bench's 50 ohm, shows 0.9 to 1.5 mV of it, with a lag that halves on a ramp of half the slope and turns negative on a falling ramp. The model now adds that slice's shift, read by the same estimator at 0.80, 0.96 and 1.12 V. The rest at ff_hot, up to 2.2 mV at the bottom of the range, is a property of the whole converter that one slice does not show; its cause was not traced. A ramp of twice the slope (11.2 mV per sample), tried to save CPU time, left 0.169 LSB at ff_hot and was dropped.
 
 ## Block deck of the model stopped at ss_cold and ff_hot

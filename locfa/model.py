@@ -160,15 +160,15 @@ def ramp_levels(converter, offsets, majority, step=5e-5):
     return vin, read_out(bits, majority)
 
 
-def linearity(converter, offsets, majority=True, step=5e-5):
-    """Largest |DNL| and |INL| in LSB from a fine, noiseless ramp through the encoder.
+def transfer_errors(converter, offsets, majority=True, step=5e-5):
+    """DNL of codes 0 to 15 and INL of transitions 0 to 16 in LSB, from a fine, noiseless
+    ramp through the encoder.
 
     A code's width is its share of the ramp. A transition is the first input at or above
     which the level reaches c, for c = 0 to 16.
     """
     vin, levels = ramp_levels(converter, offsets, majority, step)
     widths = np.array([np.count_nonzero(levels == level) for level in range(16)]) * step
-    dnl = widths / LSB - 1
     transitions = []
     for level in range(COMPARATORS):
         reached = np.nonzero(levels >= level)[0]
@@ -176,6 +176,12 @@ def linearity(converter, offsets, majority=True, step=5e-5):
     inl = (np.array(transitions) - IDEAL_TAPS) / LSB
     if np.any(np.isnan(inl)):
         raise ValueError("a level is never reached on the ramp")
+    return widths / LSB - 1, inl
+
+
+def linearity(converter, offsets, majority=True, step=5e-5):
+    """Largest |DNL| and |INL| in LSB."""
+    dnl, inl = transfer_errors(converter, offsets, majority, step)
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
 
 
@@ -184,7 +190,7 @@ def statistics(converter, draws=DRAWS, seed=1):
     rng = np.random.default_rng(seed)
     sigma = converter.comparator.offset_sigma
     result = {key: [] for key in ("sndr", "sndr_raw", "dnl", "inl", "dnl_raw", "inl_raw",
-                                  "errors", "errors_raw", "unresolved")}
+                                  "errors", "errors_raw")}
     for _ in range(draws):
         offsets = rng.normal(0, sigma, COMPARATORS) + ladder_draw(converter.ladder_sigma, rng)
         for majority, suffix in ((True, ""), (False, "_raw")):
@@ -194,5 +200,4 @@ def statistics(converter, draws=DRAWS, seed=1):
             dnl, inl = linearity(converter, offsets, majority)
             result["dnl" + suffix].append(dnl)
             result["inl" + suffix].append(inl)
-        result["unresolved"].append(unresolved_rate(converter, offsets))
     return {key: np.array(values) for key, values in result.items()}

@@ -20,7 +20,7 @@ from .blocks import read_parameters
 from .records import RecordError, read_wrdata
 from .ripple import FIRST_SAMPLE
 from .runs import check_runs, deck, run_decks
-from .thresholds import MAX_FALLBACKS, extract, parity_thresholds
+from .thresholds import MAX_FALLBACKS, MINIMUM_GROWTH, extract, parity_thresholds
 
 RAMP_DECK = "benches/ripple.sp"
 SLICE_DECK = "benches/model_slice.sp"
@@ -116,10 +116,11 @@ def draw_sigma(logs, name):
 
 
 def slice_threshold(folder):
-    """Threshold of the one slice of a model ramp run, on even and odd samples (V)."""
-    columns = read_wrdata(Path(folder) / "ramp.txt", ("time", "vin", "ck", "t0", "l1_0"))
-    vin, decisions, imbalance = extract(columns, comparators=1, start=FIRST_SAMPLE, minimum_growth=1)
-    found, fallbacks = parity_thresholds(vin, decisions, imbalance)
+    """Threshold of the one slice of a model ramp run, on even and odd samples (V).
+
+    One slice gives few clean regenerations, so one is enough for the record's tau.
+    """
+    found, fallbacks = half_thresholds(Path(folder) / "ramp.txt", (0,), minimum_growth=1)
     if fallbacks:
         raise RecordError(f"{folder}: the slice's bracket fell back to its middle")
     return found[:, 0]
@@ -154,7 +155,7 @@ def converter(folder):
                            ladder_sigma=draw_sigma(draws, "ladder_error_uv") / HALF_SEGMENT_VOLTS)
 
 
-def half_thresholds(path, comparators):
+def half_thresholds(path, comparators, minimum_growth=MINIMUM_GROWTH):
     """Parity thresholds of some comparators from a ramp record that flips only those."""
     columns = read_wrdata(path, ("time", "vin", "ck") + tuple(f"t{k}" for k in comparators)
                           + tuple(f"l1_{k}" for k in comparators))
@@ -162,7 +163,8 @@ def half_thresholds(path, comparators):
     for index, k in enumerate(comparators):
         chosen[f"t{index}"] = columns[f"t{k}"]
         chosen[f"l1_{index}"] = columns[f"l1_{k}"]
-    return parity_thresholds(*extract(chosen, comparators=len(comparators), start=FIRST_SAMPLE))
+    return parity_thresholds(*extract(chosen, comparators=len(comparators), start=FIRST_SAMPLE,
+                                      minimum_growth=minimum_growth))
 
 
 def agreement(converter, measured):

@@ -14,7 +14,7 @@ t[16:0], ckd --> encoder (SystemVerilog, DVDD) --> CODE[3:0], UNR, OVR, DATA_VAL
 
 ## Results
 
-The figures below come from the whole run of `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone of commit 94cd06f on 2026-12-21, which exited 0 after 46.6 minutes on 8 cores (below, the clean-clone run). Every converter bench simulates the comparator slice as extracted from its layout by Magic (capacitances only, reduced by layout/reduce.py) and the bias core, clock block and PD conditioner as their schematics, which have no layout yet, which is why signoff reports the rows as met "on the schematic". The corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). The run ends signoff/locfa.toml in SIGNOFF PASS: every binding row is met at every corner it names, and of the two stretch rows the metastability row is missed. The same run ends signoff/slice.toml in SIGNOFF PASS, and all four planted faults are caught. signoff/pending still lists three items of the project's own (see below).
+The figures below come from the whole run of `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone of commit 94cd06f on 2026-12-21, which exited 0 after 46.6 minutes on 8 cores (below, the clean-clone run). Every converter bench simulates the comparator slice as extracted from its layout by Magic (capacitances only, reduced by layout/reduce.py) and the bias core, clock block and PD conditioner as their schematics, which have no layout yet, which is why signoff reports the rows as met "on the schematic". The corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). The run ends signoff/locfa.toml in SIGNOFF PASS: every binding row is met at every corner it names, and of the two stretch rows the metastability row is missed. The same run ends signoff/slice.toml in SIGNOFF PASS, and all four planted faults are caught. signoff/pending still lists four items of the project's own (see below).
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures below come from the whole run of `signoff run signoff/locfa.toml` wi
 
 The worst ripple shift of every sample comes with the supply edges 100 ps before the sampling edges, and no bracket fell back to its middle. The planted faults are caught as follows: startup_disconnected reads 40 ns at every corner against the 20 ns of bias_startup, kelvin_sense_misplaced reads 0.43 to 0.55 LSB against the 0.15 LSB of model_agreement, majority_bypassed gives 1320 failed checks on the logic bench, and short_load fails the slice's LVS.
 
-signoff/pending lists what is still open, and CI prints it: the calibration of the ripple bench's threshold estimator against a DC bisection, whose error has not been shown within 0.5 mV (below), and two crossings of the specification's ranges outside the locked corners, where the first latch regenerates more slowly than the slice's 110 ps and the preamp misses its plan budgets (Crossings of the specification's ranges). No binding row stands there.
+signoff/pending lists what is still open, and CI prints it: the calibration of the ripple bench's threshold estimator against a DC bisection, whose error has not been shown within 0.5 mV (below), and two crossings of the specification's ranges outside the locked corners, where the first latch regenerates more slowly than the slice's 110 ps and the preamp misses its plan budgets (Crossings of the specification's ranges), and the missed metastability stretch row. No binding row stands there.
 
 The ripple bench reads each comparator's threshold from a ramp, on even and odd sampling edges apart, by timing the first latch's regeneration inside the bracket where the decision flips (see Threshold calibration). Its ramp rises 5.6 mV per sample, twice the ramp bench's slope, to keep the bench within its share of the CI time. The estimator was calibrated against a DC bisection of the same comparators on the slice's schematic before its resize, on the slower ramp, and its error was not shown to be within 0.5 mV. The steeper ramp was compared only with the slower one, and thresholds agreed within 0.63 mV of a common offset (extracted, tt, both seeds). The calibration stands in signoff/pending.
 

@@ -76,12 +76,14 @@ doc-plots: $(MODEL_RUN)/parameters.json
 	$(PYTHON) -m locfa.plot_wakeup build/signoff/locfa/spec/wakeup/tt/wakeup.txt doc/wakeup_tt.png \
 		--title "wake-up, extracted slice, tt"
 
-# threshold estimator against dc bisections of both ripple seeds at tt, outside
-# CI: about 280 CPU-minutes, 95 minutes on three cores
-calibration: deps cosim
+# threshold estimator against dc bisections of seven comparators of both ripple
+# seeds at tt, ss_cold and ff_hot, outside CI: about 220 CPU-minutes, 50 minutes
+# with five runs at once
+calibration: deps cosim layout
 	$(PYTHON) -m locfa.watch --prefix calibration --log $(CALIBRATION_RUN)/tt_sample_1/command.log \
-		--log $(CALIBRATION_RUN)/tt_sample_2/command.log \
-		-- $(SIGNOFF) sim calibration/locfa.calibration.toml calibration --corner tt --samples 2
+		--log $(CALIBRATION_RUN)/ff_hot_sample_1/command.log \
+		-- $(SIGNOFF) sim calibration/locfa.calibration.toml calibration --corner tt,ss_cold,ff_hot \
+		--samples 2 -j 6
 
 # every configuration, as CI runs it
 signoff: cosim layout

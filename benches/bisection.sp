@@ -2,6 +2,12 @@ locfa comparator threshold by dc bisection of vin inside one transient
 .include $ROOT/ip/locfa_core.sp
 .include $ROOT/benches/converter.inc
 
+.options rshunt=1e12
+
+* the encoder's current proxy, as on the ripple ramps
+.include $ROOT/ip/locfa_encoder_proxy.sp
+xencoder_proxy ckd dvdd avss locfa_encoder_proxy
+
 vavdd avdd 0 {vdd}
 
 * as the converter decks, and 1e-4 where the calibration checks this reference

@@ -79,12 +79,12 @@ set noaskquit
 * starting states and inputs
 set level_a = 0.02
 set start_limit = 0.01
-set l1_small = 10e-6
-set l1_large = 100e-6
+set l1_small = 3e-6
+set l1_large = 30e-6
 set l2_small = 10e-6
 set l2_large = 100e-6
-set l3_small = 10e-6
-set l3_large = 100e-6
+set l3_small = 30e-6
+set l3_large = 300e-6
 set in_small = 20e-6
 set in_large = 200e-6
 set next_sample = -0.01

@@ -138,7 +138,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - The larger preamp pair loads the preamp with more gate capacitance, so its bandwidth falls below the plan's 1.5 GHz (changed-plan review).
      - minor
      - None needed.
-     - benches/slice.sp (schematic, ``make crossings``): 1.81, 1.80 and 1.77 GHz at tt, ss_cold and ff_hot, but 1.38 GHz at the ff_wcs_hot crossing, which stands in signoff/pending.
+     - benches/slice.sp (schematic, ``make crossings``): 1.79, 1.78 and 1.76 GHz at tt, ss_cold and ff_hot, but 1.38 GHz at the ff_wcs_hot crossing, which stands in signoff/pending with the gain and saturation margin at ff_hot_low, shown out of reach together in doc/crossings.md, Preamp budgets.
    * - P
      - The supply kick into VIN peaks 0.19 to 0.28 ns after a supply edge, so edges 100 ps before the sampling edge may not be the worst alignment (changed-plan review).
      - minor
@@ -160,10 +160,10 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - The ripple estimator leaves out the sampling edges before 12 ns, in whole pairs, and the ripple deck holds VIN at 0.78 V until 16 ns.
      - Tests ``test_samples_before_the_start_are_left_out`` (a wrong early decision that ties the best step) and ``test_a_start_keeps_each_parity_on_its_edges``. The ripple bench at ss_cold in the clean-clone run.
    * - T
-     - The first latch regenerates with 125.6 ps at ff_hot_low and 115.2 ps at ff_wcs_hot (extracted), above the slice's 110 ps, at crossings of the specification's ranges that the locked corners do not reach.
+     - The first latch regenerated with 125.6 ps at ff_hot_low and 115.2 ps at ff_wcs_hot (extracted), above the slice's 110 ps, at crossings of the specification's ranges that the locked corners do not reach. The bias current falls 12% at 1.14 V, and more current through the same cross pair lowers its gm/Id.
      - minor
-     - Not yet mended.
-     - doc/crossings.md, ``make crossings``. Stands in signoff/pending as crossing_l1_regeneration.
+     - L1 tail 1.6 times the L2 and L3 tails with its power-down foot scaled alike, cross pair 9.8 um wide, loads 7.5 um, about 87 uA more per slice at tt (Design failures, "First latch slow at ff, 1.14 V and 105 C").
+     - Decision bench at the crossings (extracted, ``make crossings``): 100.9 ps at ff_hot_low and 92.1 ps at ff_wcs_hot, first-latch swing 0.41 to 0.47 V on the slice bench. doc/crossings.md, First latch, with five attempts.
    * - U
      - Two wrong comparators near the thermometer edge leave two one-to-zero lines, and the OR-ROM names the OR of their codes: level 8 with comparators 7 and 10 wrong reads 15.
      - serious

@@ -24,18 +24,20 @@ xrpre_bias nbias pre_bias avss rppd w=0.5u l=19.5u
 * 1.5 um2, 1.3 mV referred to vin behind the preamp
 xl1_track_n l1_n pre_p l1_track avss sg13_lv_nmos w=5u l=0.3u
 xl1_track_p l1_p pre_n l1_track avss sg13_lv_nmos w=5u l=0.3u
-* 1.26 um2, tau under 100 ps at ff_hot
-xl1_cross_n l1_n l1_p l1_cross avss sg13_lv_nmos w=7u l=0.18u ng=2
-xl1_cross_p l1_p l1_n l1_cross avss sg13_lv_nmos w=7u l=0.18u ng=2
-* switches, 25 mV drop keeps the tail 0.1 V out of triode at ss_cold
+* 1.76 um2, holds gm/Id at the larger tail
+xl1_cross_n l1_n l1_p l1_cross avss sg13_lv_nmos w=9.8u l=0.18u ng=2
+xl1_cross_p l1_p l1_n l1_cross avss sg13_lv_nmos w=9.8u l=0.18u ng=2
+* switches, the bottom row's full height, about 40 mV drop at the l1 tail
 xl1_clk_track l1_track ckb l1_tail avss sg13_lv_nmos w=6u l=0.13u
 xl1_clk_latch l1_cross ck l1_tail avss sg13_lv_nmos w=6u l=0.13u
-* 130 uA at tt. Longer than the bias reference, so the tail current spans
-* -16 % to +18 % across corners against -25 % to +32 % for the reference.
-xl1_tail l1_tail nbias l1_foot avss sg13_lv_nmos w=14.5u l=0.35u ng=8
-* 3.2 kohm rppd, 0.39 to 0.45 V swing across corners, 1 um wide for matching
-xrl1_n avdd l1_n avss rppd w=1u l=12u
-xrl1_p avdd l1_p avss rppd w=1u l=12u
+* 210 uA at tt, 1.6 times the l2 and l3 tails, for tau under 110 ps at ff,
+* 1.14 V and 105 C, where the bias current falls 12 % with the supply.
+* Longer than the bias reference, so the tail current spans -16 % to +18 %
+* across corners against -25 % to +32 % for the reference.
+xl1_tail l1_tail nbias l1_foot avss sg13_lv_nmos w=23.2u l=0.35u ng=8
+* 2.0 kohm rppd, 0.43 to 0.47 V swing across corners, 1 um wide for matching
+xrl1_n avdd l1_n avss rppd w=1u l=7.5u
+xrl1_p avdd l1_p avss rppd w=1u l=7.5u
 
 * l2, regenerates while ck is low
 * minimum length, offset here is divided by the gain ahead
@@ -51,7 +53,7 @@ xl2_cross_p l2_p l2_n l2_cross avss sg13_lv_nmos w=3u l=0.13u
 * switches, l2 and l3 stacks sit above the l1 one
 xl2_clk_track l2_track ck l2_tail avss sg13_lv_nmos w=2u l=0.13u
 xl2_clk_latch l2_cross ckb l2_tail avss sg13_lv_nmos w=2u l=0.13u
-* 120 uA at tt, as l1
+* 120 uA at tt, l1's tail length for the same spread
 xl2_tail l2_tail nbias l2_foot avss sg13_lv_nmos w=14.5u l=0.35u ng=8
 * 3.3 kohm rppd, 0.37 to 0.44 V swing across corners
 xrl2_n avdd l2_n avss rppd w=0.5u l=6.2u
@@ -66,7 +68,7 @@ xl3_cross_p l3_p l3_n l3_cross avss sg13_lv_nmos w=3u l=0.13u
 * switches, as l2
 xl3_clk_track l3_track ckb l3_tail avss sg13_lv_nmos w=2u l=0.13u
 xl3_clk_latch l3_cross ck l3_tail avss sg13_lv_nmos w=2u l=0.13u
-* 120 uA at tt, as l1
+* 120 uA at tt, l1's tail length for the same spread
 xl3_tail l3_tail nbias l3_foot avss sg13_lv_nmos w=14.5u l=0.35u ng=8
 * 3.6 kohm rppd, a larger swing than l2 steers the level shifter fully
 xrl3_n avdd l3_n avss rppd w=0.5u l=6.8u
@@ -124,7 +126,7 @@ xrbias ib nbias avss rppd w=0.5u l=17u
 * reference included, so the mirror ratios hold, and minimum length leaks
 * least at ff_hot
 xpd_pre_foot pre_foot pdb avss avss sg13_lv_nmos w=25u l=0.13u ng=5
-xpd_l1_foot l1_foot pdb avss avss sg13_lv_nmos w=12u l=0.13u ng=2
+xpd_l1_foot l1_foot pdb avss avss sg13_lv_nmos w=19.2u l=0.13u ng=4
 xpd_l2_foot l2_foot pdb avss avss sg13_lv_nmos w=12u l=0.13u ng=2
 xpd_l3_foot l3_foot pdb avss avss sg13_lv_nmos w=12u l=0.13u ng=2
 xpd_cc_foot cc_foot pdb avss avss sg13_lv_nmos w=2.4u l=0.13u

@@ -21,7 +21,7 @@ array set size {
     pre_tail_w 25   pre_tail_l 0.5  pre_tail_nf 5
     pre_bias_w 0.5  pre_bias_l 19.5
     l1_track_w 5    l1_track_l 0.3
-    l1_cross_w 7    l1_cross_l 0.18
+    l1_cross_w 9.8  l1_cross_l 0.18
     l1_cover 40
     l1_clk_w 6      l1_clk_l 0.13
     l2_track_w 2    l2_track_l 0.13
@@ -32,13 +32,15 @@ array set size {
     l3_cross_w 3    l3_cross_l 0.13
     l3_clk_w 2      l3_clk_l 0.13
     tail_w 14.5     tail_l 0.35     tail_nf 3
-    l1_load_w 1     l1_load_l 12
+    l1_tail_w 23.2 l1_tail_nf 4
+    l1_load_w 1     l1_load_l 7.5
     l2_load_w 0.5   l2_load_l 6.2
     l3_load_w 0.5   l3_load_l 6.8
     bias_w 6        bias_l 0.25
     rbias_w 0.5     rbias_l 17
     pd_pre_w 25     pd_pre_nf 5
     pd_foot_w 12    pd_foot_nf 2
+    pd_l1_foot_w 19.2 pd_l1_foot_nf 4
     pd_bias_w 4     pd_cc_w 2.4
     pd_clamp_w 0.5  pd_cc_clamp_w 0.2
     pd_l 0.13       logic_l 0.13
@@ -607,22 +609,30 @@ proc dummy_poly {name side} {
 }
 proc stage_tail {stage x} {
     global size bottom_row
-    set finger [expr {double($size(tail_w)) / $size(tail_nf)}]
+    set w $size(tail_w); set nf $size(tail_nf)
+    if {[info exists size(${stage}_tail_w)]} {
+        set w $size(${stage}_tail_w); set nf $size(${stage}_tail_nf)
+    }
+    set finger [expr {double($w) / $nf}]
     set pitch [expr {$size(tail_l) + 0.38}]
-    set x [expr {$x + $size(tail_nf) / 2.0 * $pitch}]
-    mos x${stage}_tail nmos $size(tail_w) $size(tail_l) $size(tail_nf) $x [expr {$bottom_row + $finger / 2.0}]
-    for {set k 0} {$k <= $size(tail_nf)} {incr k} {
+    set x [expr {$x + $nf / 2.0 * $pitch}]
+    mos x${stage}_tail nmos $w $size(tail_l) $nf $x [expr {$bottom_row + $finger / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
         if {$k % 2 == 0} {sd x${stage}_tail $k 6 ${stage}_tail} else {sd x${stage}_tail $k 5 ${stage}_foot}
     }
-    set x [expr {[col x${stage}_tail $size(tail_nf)] + 0.5}]
+    set x [expr {[col x${stage}_tail $nf] + 0.5}]
     gate x${stage}_tail $x 1 nbias
-    set finger [expr {double($size(pd_foot_w)) / $size(pd_foot_nf)}]
-    set x [expr {$x + 0.5 + $size(pd_foot_nf) / 2.0 * ($size(pd_l) + 0.38)}]
-    mos xpd_${stage}_foot nmos $size(pd_foot_w) $size(pd_l) $size(pd_foot_nf) $x [expr {$bottom_row + $finger / 2.0}]
-    for {set k 0} {$k <= $size(pd_foot_nf)} {incr k} {
+    set w $size(pd_foot_w); set nf $size(pd_foot_nf)
+    if {[info exists size(pd_${stage}_foot_w)]} {
+        set w $size(pd_${stage}_foot_w); set nf $size(pd_${stage}_foot_nf)
+    }
+    set finger [expr {double($w) / $nf}]
+    set x [expr {$x + 0.5 + $nf / 2.0 * ($size(pd_l) + 0.38)}]
+    mos xpd_${stage}_foot nmos $w $size(pd_l) $nf $x [expr {$bottom_row + $finger / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
         if {$k % 2 == 0} {sd xpd_${stage}_foot $k 5 ${stage}_foot} else {rail xpd_${stage}_foot $k}
     }
-    set x [expr {[col xpd_${stage}_foot $size(pd_foot_nf)] + 0.5}]
+    set x [expr {[col xpd_${stage}_foot $nf] + 0.5}]
     gate xpd_${stage}_foot $x 0 pdb
     return $x
 }
@@ -684,7 +694,8 @@ strap2 1.0 {xl1_clk 2 xl1_cross_a 1 xl1_cross_b 1}
 
 # loads over the last l1_n stub and the shared l1_p stub, where their head
 # stubs join stubs of their own net
-low_loads l1 [expr {[col xl1_cross_b 2] + $outer}] [expr {[col xl1_cross_a 2] + $reach}] [track -5] {-9 l1_n} {-3 l1_p}
+set y [expr {max([track -5], $dev(xl1_cross_a,top) + 0.9)}]
+low_loads l1 [expr {[col xl1_cross_b 2] + $outer}] [expr {[col xl1_cross_a 2] + $reach}] $y {-9 l1_n} {-3 l1_p}
 
 # l2, its track pair between its neutralising devices, so that both l1
 # outputs end at the track pair; neut_p shares the cross pair's last l1_n

@@ -15,7 +15,7 @@ import numpy as np
 
 from .offset import decision
 from .records import RecordError, read_wrdata
-from .ripple import fingerprint, same_draw
+from .ripple import FIRST_SAMPLE, fingerprint, same_draw
 from .runs import check_runs, deck, run_decks
 from .sampling import clock_edges
 from .thresholds import record_thresholds
@@ -121,9 +121,12 @@ def analyse(folder, arguments, supply):
         figures[f"reference_difference_{k}_mv"] = 1e3 * (tight - bisected[k])
 
     table = []
-    clean, clean_fallbacks = record_thresholds(folder / "clean" / "ramp.txt")
+    clean, clean_fallbacks = record_thresholds(folder / "clean" / "ramp.txt", start=FIRST_SAMPLE)
     errors = np.array([[clean[p, k] - bisected[k] for k in arguments.comparators] for p in (0, 1)])
     figures["threshold_error_mv"] = 1e3 * float(np.max(np.abs(errors)))
+    if getattr(arguments, "aperture", None) is not None:
+        lag = ramp_slope(folder / "clean" / "ramp.txt", FIRST_SAMPLE) * arguments.aperture
+        figures["aperture_threshold_error_mv"] = 1e3 * float(np.max(np.abs(errors - lag)))
     figures["clean_parity_mv"] = 1e3 * float(np.max(np.abs(clean[0] - clean[1])))
     figures["clean_fallbacks"] = clean_fallbacks
 
@@ -133,7 +136,7 @@ def analyse(folder, arguments, supply):
     figures["square_fallbacks"] = square_fallbacks
 
     for name, _ in arguments.extra:
-        other, fallbacks = record_thresholds(folder / name / "ramp.txt")
+        other, fallbacks = record_thresholds(folder / name / "ramp.txt", start=FIRST_SAMPLE)
         figures[f"{name}_threshold_error_mv"] = 1e3 * float(np.max(np.abs(
             [[other[p, k] - bisected[k] for k in arguments.comparators] for p in (0, 1)])))
         figures[f"{name}_fallbacks"] = fallbacks
@@ -141,6 +144,17 @@ def analyse(folder, arguments, supply):
     for index, k in enumerate(arguments.comparators):
         table.append((k, bisected[k], clean[0, k], clean[1, k], errors[0, index], errors[1, index]))
     return figures, table
+
+
+def ramp_slope(record, start):
+    """VIN's slope over whole clock periods, so that the kick at each edge cancels."""
+    columns = read_wrdata(record, ("vin", "ck"))
+    edges = clock_edges(columns["time"], columns["ck"], rising=True)
+    edges = edges[edges >= start]
+    if len(edges) < 3:
+        raise RecordError(f"{record}: too few sampling edges for a slope")
+    vin = np.interp(edges, columns["time"], columns["vin"])
+    return float(np.median((vin[2:] - vin[:-2]) / (edges[2:] - edges[:-2])))
 
 
 def square_readback(record, clean):
@@ -154,7 +168,7 @@ def square_readback(record, clean):
         if np.ptp(values) > 0.1 * np.max(np.abs(values)):
             raise RecordError(f"{record}: the square wave is not constant on parity {parity}")
         expected.append(-float(np.mean(values)))
-    square, fallbacks = record_thresholds(record)
+    square, fallbacks = record_thresholds(record, start=FIRST_SAMPLE)
     error = (square - clean) - np.array(expected)[:, None]
     return error, fallbacks, abs(expected[0])
 
@@ -179,7 +193,10 @@ def main(argv=None):
     parser.add_argument("--analyse-only", action="store_true", help="read the runs already in SIGNOFF_DIR")
     parser.add_argument("--only", type=lambda text: text.split(","), default=None,
                         help="run only these runs, then read them all, to repeat one that failed")
+    parser.add_argument("--parallel", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--table", help="write the thresholds of every comparator here")
+    parser.add_argument("--aperture", type=float, default=None,
+                        help="also judge the clean thresholds referred to VIN this long before the edge (s)")
     arguments = parser.parse_args(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -193,6 +210,7 @@ def main(argv=None):
                     raise RecordError(f"no runs named {', '.join(sorted(unknown))}")
                 decks = {name: text for name, text in decks.items() if name in arguments.only}
             cpu, statuses = run_decks(decks, folder, Path.cwd(), os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                      parallel=arguments.parallel,
                                       slots=Path.cwd() / "build" / "slots", note=f"calibration, seed {seed}")
             with open(Path(folder) / "cpu.txt", "a") as handle:
                 for name, seconds in cpu.items():

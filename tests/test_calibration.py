@@ -209,3 +209,41 @@ def test_calibration_with_another_draw_fails(tmp_path):
         (tmp_path / name / "run.log").write_text("fingerprint: 12.5 -40.25 3\n")
     with pytest.raises(RecordError):
         cal.analyse(tmp_path, Namespace(comparators=comparators, reference=[], extra=[]), SUPPLY)
+
+
+def ramp_folder(tmp_path, comparators, error):
+    true = ideal_thresholds() + OFFSETS
+    for k in comparators:
+        bisection_folder(tmp_path / f"bisect_{k:02d}", k, true[k] - error)
+    for name, text in (("clean", ramp_text()), ("square", ramp_text((0.003, -0.003), (-0.003, 0.003)))):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "ramp.txt").write_text(text)
+        (tmp_path / name / "run.log").write_text("fingerprint: 12.5 -40.25 3\n")
+
+
+def test_ramp_slope_matches_the_ramp(tmp_path):
+    (tmp_path / "ramp.txt").write_text(ramp_text())
+    assert cal.ramp_slope(tmp_path / "ramp.txt", 0.0) == pytest.approx((1.14 - 0.78) / (128 * PERIOD), rel=1e-3)
+
+
+@pytest.mark.parametrize("error, share, expected", [(0.0005, 1.0, 0.0), (0.0005, 0.4, 0.3), (0.0005, 2.0, 0.5)])
+def test_aperture_takes_the_lag_off_the_error(tmp_path, error, share, expected):
+    comparators = [3, 9]
+    ramp_folder(tmp_path, comparators, error)
+    slope = cal.ramp_slope(tmp_path / "clean" / "ramp.txt", cal.FIRST_SAMPLE)
+    arguments = Namespace(comparators=comparators, reference=[], extra=[], aperture=share * error / slope)
+    figures, _ = cal.analyse(tmp_path, arguments, SUPPLY)
+    assert figures["threshold_error_mv"] == pytest.approx(0.5, abs=0.03)
+    assert figures["aperture_threshold_error_mv"] == pytest.approx(expected, abs=0.03)
+
+
+def test_no_aperture_no_figure(tmp_path):
+    ramp_folder(tmp_path, [3], 0.0005)
+    figures, _ = cal.analyse(tmp_path, Namespace(comparators=[3], reference=[], extra=[]), SUPPLY)
+    assert "aperture_threshold_error_mv" not in figures
+
+
+def test_ramp_slope_needs_edges(tmp_path):
+    (tmp_path / "ramp.txt").write_text(ramp_text())
+    with pytest.raises(RecordError):
+        cal.ramp_slope(tmp_path / "ramp.txt", 1.0)

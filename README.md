@@ -46,7 +46,7 @@ The ripple bench reads each comparator's threshold from a ramp, on even and odd 
 
 The encoder runs in every converter bench as a digital co-simulation that draws no current. In the ripple bench its DVDD charge is carried by a proxy of kit devices (ip/locfa_encoder_proxy.sp), clocked by ckd and sized to the routed encoder's 3.29 pC per cycle, which returns through the shared 0.5 ohm ground. The ripple figures above are taken with that proxy, not with the encoder's own transistors. The other converter benches run without it.
 
-The model, its parameters and its long records are described in doc/model.md, and the macro's figures are gathered in doc/datasheet.md. The model holds every threshold of the transistor ramp within 0.109 LSB. Its error rate misses the stretch row by four orders of magnitude at every corner, because a late decision reaches t only about 1 ns after the third latch passes 20 mV, so that the third latch adds little regeneration. A transistor run of the extracted converter on a 246 MHz sine at tt, outside CI, gives an SNDR of 24.1 dB on 128 samples against 25.1 dB for ideal codes of the same samples, which is also what the static model gives for them (Behavioural model).
+The model, its parameters and its long records are described in doc/model.md, and the macro's figures are gathered in doc/datasheet.md. The model holds every threshold of the transistor ramp within 0.109 LSB. Its error rate misses the stretch row by four orders of magnitude at every corner, because a late decision reaches t only about 1 ns after the third latch passes 20 mV, so that the third latch adds little regeneration. Three attempts at tt, outside CI, reached at best 9.8e-12, with the first and second latches drawing about 4.9 mW more, and the row is out of reach in this architecture within the power limit (Behavioural model, Metastability). A transistor run of the extracted converter on a 246 MHz sine at tt, outside CI, gives an SNDR of 24.1 dB on 128 samples against 25.1 dB for ideal codes of the same samples, which is also what the static model gives for them (Behavioural model).
 
 The ramp at tt of the clean-clone run, judged on every code with DATA_VALID high, plotted by locfa/plot.py from that run's table:
 

@@ -22,13 +22,13 @@ The decision bench (benches/slice_decision.sp) simulates Magic's whole extractio
 
 ## Results
 
-Figures are listed by corner in the order tt, ss_cold, ff_hot, ff_hot_low, ss_bcs_cold, ff_wcs_hot.
+Figures are listed by corner in the order tt, ss_cold, ff_hot, ff_hot_low, ss_bcs_cold, ff_wcs_hot. The decision and slice rows are from runs of `make crossings` on the slice with its first latch resized (see First latch), the bias, clock and PD rows from the same command before that change. Those three blocks did not change with it, and benches/bias_block.sp loads the bias core with stand-in slice legs that do not include the slice's tails.
 
 | Figure | Source | tt | ss_cold | ff_hot | ff_hot_low | ss_bcs_cold | ff_wcs_hot | Bound |
 |---|---|---|---|---|---|---|---|---|
 | wrong decisions, 2 mV either side of the tap, six cycles | decision, extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| first-latch regeneration time constant | decision, extracted | 95.1 ps | 93.7 ps | 105.0 ps | 125.6 ps | 83.9 ps | 115.2 ps | 110 ps (slice row) |
-| bias current into the slice | decision | 40.3 uA | 30.5 uA | 53.1 uA | 46.6 uA | 40.9 uA | 40.8 uA | |
+| first-latch regeneration time constant | decision, extracted | 75.4 ps | 73.8 ps | 84.4 ps | 100.9 ps | 66.5 ps | 92.1 ps | 110 ps (slice row) |
+| bias current into the slice | decision | 40.3 uA | 30.5 uA | 53.1 uA | 46.6 uA | 41.0 uA | 40.8 uA | |
 | far slice's tail within 2%, after PD release or supply ramp | bias_block | 12.2 ns | 13.7 ns | 11.2 ns | 7.4 ns | 10.1 ns | 14.2 ns | 20 ns (specification) |
 | far slice's bias current | bias_block | 42.1 uA | 32.0 uA | 55.6 uA | 49.0 uA | 44.1 uA | 42.1 uA | |
 | bias core current in PD | bias_block | 2.2 nA | 0.03 nA | 268 nA | 254 nA | 0.03 nA | 268 nA | |
@@ -48,18 +48,42 @@ The slice bench (schematic) at the same corners, with the tap at 0.80, 0.96 and 
 |---|---|---|---|---|---|---|---|
 | wrong decisions with 20 mV, at each tap | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | preamp gain | 3.47 | 3.81 | 3.06 | 2.82 | 3.39 | 3.35 | 3.5 to 4 |
-| preamp bandwidth | 1.81 GHz | 1.80 GHz | 1.77 GHz | 1.83 GHz | 2.35 GHz | 1.38 GHz | 1.5 GHz |
+| preamp bandwidth | 1.79 GHz | 1.78 GHz | 1.76 GHz | 1.82 GHz | 2.33 GHz | 1.38 GHz | 1.5 GHz |
 | input pair's margin to saturation at balance, top tap | +107 mV | +148 mV | +30 mV | -63 mV | +173 mV | +1 mV | above 0 |
-| same with 20 mV of input, top tap | +57 mV | +94 mV | -14 mV | -93 mV | +123 mV | -44 mV | |
-| first-latch swing | 0.43 V | 0.39 V | 0.45 V | 0.40 V | 0.39 V | 0.45 V | 0.3 to 0.5 V |
-| second- and third-latch swings | 0.40 / 0.44 V | 0.37 / 0.40 V | 0.43 / 0.48 V | 0.37 / 0.41 V | 0.37 / 0.41 V | 0.43 / 0.48 V | 0.3 to 0.5 V |
-| CML-to-CMOS delay | 168 ps | 191 ps | 162 ps | 176 ps | 176 ps | 184 ps | 200 ps at ss_cold |
-| first-latch time constant, schematic | 78.9 ps | 75.9 ps | 90.3 ps | 106.9 ps | 69.0 ps | 98.2 ps | 110 ps |
+| same with 20 mV of input, top tap | +58 mV | +95 mV | -16 mV | -96 mV | +124 mV | -43 mV | |
+| first-latch swing | 0.45 V | 0.43 V | 0.47 V | 0.41 V | 0.43 V | 0.47 V | 0.3 to 0.5 V |
+| second- and third-latch swings | 0.40 / 0.44 V | 0.37 / 0.41 V | 0.43 / 0.48 V | 0.37 / 0.41 V | 0.37 / 0.41 V | 0.43 / 0.48 V | 0.3 to 0.5 V |
+| CML-to-CMOS delay | 170 ps | 193 ps | 164 ps | 178 ps | 178 ps | 186 ps | 200 ps at ss_cold |
+| first-latch time constant, schematic | 62.1 ps | 58.5 ps | 73.3 ps | 86.7 ps | 53.6 ps | 79.1 ps | 110 ps |
 
+## First latch
 
+Before its resize the first latch regenerated with 125.6 ps at ff_hot_low and 115.2 ps at ff_wcs_hot (decision bench, extracted), above the slice's 110 ps, while it met the bound with 105.0 ps at ff_hot. From ff_hot to ff_hot_low the load stays at 2.88 kohm, but the bias core delivers 12% less current at 1.14 V, so the tail fell from 153 to 134 uA and the cross pair's gm R from 2.32 to 2.13. At ff_wcs_hot the worst-case resistors cut the tail to 125 uA while the load grew to 3.51 kohm. The latch follows tau = C / (gm - 1/R - gds) with about 41 fF on each output of the extraction at every corner, so at ff_hot_low the bound needed gm - 1/R - gds to rise from 0.328 to 0.375 mS.
 
-## Misses
+The first three attempts edited the extracted netlist in place, with the extracted wiring capacitance left as it was. The fourth combined two of them on the same netlist, and the fifth was drawn and extracted. Time constants are from the decision bench at tt, ff_hot, ff_hot_low and ff_wcs_hot, and every decision was right in every run.
 
-The first latch regenerates more slowly than the slice's own bound of 110 ps at two crossings, with 125.6 ps at ff_hot_low and 115.2 ps at ff_wcs_hot, where it meets the bound with 105.0 ps at ff_hot. The two crossings differ from ff_hot only by the lower supply and by the worst-case resistors and capacitors, and which part of the latch slows with each was not analysed. Every decision at 2 mV was still right. The slice was not changed for these crossings. They stand in signoff/pending as crossing_l1_regeneration, because a slower first latch raises the error rate that the model's metastability row will judge.
+| Attempt | tt | ff_hot | ff_hot_low | ff_wcs_hot | Cost |
+|---|---|---|---|---|---|
+| as drawn before | 95.1 ps | 105.0 ps | 125.6 ps | 115.2 ps | |
+| 1. loads 12% longer (13.44 um) | 89.1 ps | 96.7 ps | 113.5 ps | 106.9 ps | swing 0.50 V at ff_hot |
+| 2. tail 30% wider, loads 12 / 1.3 um | 82.2 ps | 93.7 ps | 113.3 ps | 101.1 ps | 39 uA per slice at tt |
+| 3. cross pair 40% wider (9.8 um) | 95.5 ps | 104.5 ps | 123.0 ps | 115.8 ps | 9 fF more on each output |
+| 4. attempts 2 and 3 together | 81.7 ps | 91.6 ps | 108.6 ps | 100.1 ps | as attempt 2 |
+| 5. drawn: tail 1.6 times (23.2 um), PD foot 19.2 um, cross pair 9.8 um, loads 7.5 um | 75.4 ps | 84.4 ps | 100.9 ps | 92.1 ps | 87 uA per slice at tt |
 
-At ff_hot_low the top comparator's input pair is 63 mV out of saturation at balance, and the preamp gain falls to 2.82. That crossing joins the low end of the supply to the fast, hot devices, and which term takes the pair's headroom was not analysed. At ff_wcs_hot, with worst-case resistors and capacitors, the pair sits at the edge of saturation and the preamp bandwidth is 1.38 GHz. Every decision with 20 mV of input was still right at every tap. These plan budgets are not rows of the specification, and they stand in signoff/pending as crossing_slice_budgets.
+More current through the same cross pair lowers its gm/Id (11.0 to 10.2 /V at ff_hot_low in attempt 2), so the tail alone buys little, and a wider pair alone adds as much capacitance as gm. Together they hold gm/Id while the current rises. Drawn and extracted, attempt 4 gave 116.8 ps at ff_hot_low against 108.6 ps on the edited netlist. The extracted wiring on each output grew by only 0.7 fF, and the rest of that difference was not traced. The drawn slice therefore takes the tail to 1.6 times and scales its power-down foot with it, which alone took ff_hot_low from 100.9 to 95.0 ps with 8 um loads, and the loads to 7.5 um keep the swing below 0.5 V. The slice draws 1.66 mA from AVDD at tt with the tap at 0.96 V in the slice bench, against 1.58 mA before, and the first-latch swing stays between 0.41 and 0.47 V.
+
+## Preamp budgets
+
+At ff_hot_low the top comparator's input pair is 63 mV out of saturation at balance and the preamp gain is 2.82. At ff_wcs_hot the pair sits at the edge of saturation and the bandwidth is 1.38 GHz. Every decision with 20 mV of input was still right at every tap. These plan budgets are not rows of the specification.
+
+Three attempts edited the schematic's preamp (slice bench, schematic):
+
+| Attempt | Gain, tt / ff_hot / ff_hot_low / ff_wcs_hot | Bandwidth | Margin at balance, top tap |
+|---|---|---|---|
+| as drawn | 3.47 / 3.06 / 2.82 / 3.35 | 1.81 / 1.77 / 1.83 / 1.38 GHz | +107 / +30 / -63 / +1 mV |
+| 1. loads 15% shorter | 3.08 / 2.73 / 2.53 / 3.01 | 2.11 / 2.07 / 2.13 / 1.59 GHz | +140 / +66 / -32 / +40 mV |
+| 2. input pair twice as wide | 3.95 / 3.43 / 3.11 / 3.69 | 1.21 / 1.20 / 1.23 / 0.94 GHz | +84 / +4 / -85 / -25 mV |
+| 3. both | 3.54 / 3.09 / 2.82 / 3.35 | 1.38 / 1.37 / 1.40 / 1.06 GHz | +118 / +39 / -56 / +14 mV |
+
+At ff_hot_low, with the top tap at 1.12 V, the pair's gm/Id is 15.6 /V, Vgs 0.315 V and Vdsat 0.161 V, so its common source sits at 0.805 V and its drain must stay above 0.966 V. The load may then drop at most 0.174 V from the 1.14 V supply, against 0.237 V now. The measured gain is 0.76 of gm R, because the pair's own output conductance and the first latch load it, so a gain of 3.5 within that drop needs a gm/Id of about 27 /V. That lies above the weak-inversion limit of about 24 /V at 105 C, so with an NMOS input pair whose input reaches 1.12 V on a 1.14 V supply the gain and the saturation margin cannot both be met at this crossing. The bandwidth alone can be met at ff_wcs_hot with shorter loads (attempt 1), at the cost of the gain at every corner. The case stays in signoff/pending as crossing_slice_budgets.

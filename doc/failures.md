@@ -239,3 +239,11 @@ The first comparator block deck set the regenerating latches by .ic at an operat
 ## Ripple ramp stopped with the encoder's current proxy
 
 With the DVDD current proxy of the encoder in the ripple deck, a clean-clone run (commit f48306b) stopped the ramp of ss_cold, seed 1, with the supply edges before the sampling edges, at 81.5 ns with 'timestep too small'. The five other samples ran through and read 1.23 to 1.76 mV. Rerun alone, the same deck ran through with a largest step of 25 ps, with reltol 5e-4, and with a 1 Tohm shunt from every node to ground (rshunt), each at about the same CPU time. On the clean ramp the shunt moved the thresholds by at most 0.32 mV at tt and 0.01 uV at ff_hot, so the ripple deck now sets rshunt = 1e12. Why that one run stopped was not traced.
+
+## First latch slow at ff, 1.14 V and 105 C
+
+Run at the crossings of the specification's ranges, the first latch of the extracted slice regenerated with 125.6 ps at ff_hot_low (ff, 1.14 V, 105 C) and 115.2 ps at ff_wcs_hot (ff, 1.26 V, 105 C, worst-case resistors and capacitors), above the slice's 110 ps, while every decision stayed right. The bias core delivers 12% less current at 1.14 V than at 1.26 V, so the L1 tail fell from 153 to 134 uA and the cross pair's gm R from 2.32 to 2.13, with about 41 fF on each output. Longer loads alone, a 30% larger tail alone and a 40% wider cross pair alone left 113.5, 113.3 and 123.0 ps at ff_hot_low, because more current through the same pair lowers its gm/Id and a wider pair adds its own capacitance. The L1 tail is now 1.6 times the L2 and L3 tails (23.2 um) with its power-down foot scaled to match, the cross pair 9.8 um wide and the loads 7.5 um long, which gives 100.9 ps at ff_hot_low and 92.1 ps at ff_wcs_hot for about 1.8 mW more over the 17 slices (Crossings).
+
+## Model block deck after the first latch's resize
+
+With the larger first latch, the model's block deck stopped at ff_hot. L1 started from 100 uV brought L2 to 11 mV at the falling edge, above the deck's small-signal limit of 10 mV, and L3's time constant from starts of 10 and 100 uV differed by 8.3%, above the deck's 5%, because the smaller start was of the order of the latch's own offset during the measurement. L1 now starts from 3 and 30 uV and L3 from 30 and 300 uV. At ff_hot this gives L2 starts of 1.7 to 1.9 mV and L3 time constants of 78.3 and 80.2 ps.

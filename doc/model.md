@@ -54,11 +54,24 @@ The model bench at the three corners in the clean-clone run of commit 94cd06f (s
 | clock skew, middle to far slice | 4.44 ps | 4.42 ps | 4.45 ps | |
 | largest shift of one slice on the ramp | 1.38 mV | 1.42 mV | 1.52 mV | |
 
-The error rate misses the stretch row by four orders of magnitude at every corner, even counted with the 5.9 mV resolution level that the search found at tt, because a late decision reaches t about 1 ns after L3 passes 20 mV, so that L3's own regeneration adds little. With the majority correction or without it the rates are the same: the Monte Carlo part of the figure, 4096 samples for each of 20 draws, found no error above 1 LSB either way, and the unresolved part is the same for both.
+With the majority correction or without it the error rates are the same. The Monte Carlo part of the figure, 4096 samples for each of 20 draws, found no error above 1 LSB either way, and the unresolved part is the same for both.
 
 Without the shift term the model of the taps alone would miss the ramp by up to 0.147 LSB at ff_hot. The shift of one slice accounts for 0.9 to 1.5 mV of the ramp's 1.1 to 2.9 mV there, and the rest, up to 2.2 mV at the bottom of the range, belongs to the whole converter and was not traced (Design failures, "A static model behind the ramp's thresholds").
 
 The model builds its thresholds from the ladder as drawn, not from the converter's own taps, so that a wiring slip in the core shows as disagreement. The planted fault kelvin_sense_misplaced joins REFB_S to the first ladder node instead of tap 0. The reference loop then holds that node at 0.80 V and pulls the lower taps down by up to 9.7 mV, which every conversion row passes and the model bench reads as 0.43 to 0.55 LSB at the three corners in the clean-clone run.
+
+## Metastability
+
+The error rate misses the stretch row by four orders of magnitude at every corner. Three attempts were made at tt, outside CI, each with the block deck (benches/model_slice.sp) on the netlist of a model bench run with the extracted slice. The edited netlists and the hold-latch deck were scratch copies and are not kept.
+
+| Attempt | What was run | Error rate at tt |
+|---|---|---|
+| none, as the model bench prints it | | 1.8e-8 |
+| 1. resolution level measured | a search of the block deck found that L3 starting at 5.9 mV still gives a right t at the earliest capture edge, against the model's 20 mV | 5.3e-9 |
+| 2. the hold latch's regeneration counted | held started either side of its balance point with ck low. A difference grows 3.9 times from 0.1 to 0.4 ns, a time constant of 219 ps. The encoder captures at most 0.53 ns after the hold latch closes (ckd 0.12 to 0.21 ns behind ck, clock tree 0.17 to 0.40 ns, less a setup time of 0.08 ns at the fast library), so the window narrows by at most 11 times. | 4.8e-10 with attempt 1 |
+| 3. faster L1 and L2 | both tails, their clock and PD switches doubled and their loads halved to keep the swing. tau1 fell from 92.9 to 72.5 ps and tau2 from 122.6 to 109.1 ps, gains 1.53, 0.73 and 0.47. The 17 slices would draw about 4.9 mW more (240 uA each from 1.2 V, not simulated), 21.8 mW against the limit of 22 mW. | 3.7e-10 alone, 9.8e-12 with attempts 1 and 2 |
+
+With L2 alone doubled, tau2 fell only to 108.3 ps. The deck flagged the L2 runs of this attempt for starts of 15 and 20 mV, above its small-signal limit of 10 mV, but its two starts gave the same tau within 0.1%. A CML latch regenerates with tau = C / (gm - 1/R), and with the swing I R held near 0.4 V by the latch budget, more tail current raises gm and 1/R alike. Reaching 1e-12 at tt with the model's 20 mV would need 1/tau1 + 1/tau2 to rise from 18.9 to 28.7 per ns. The plan counted 2.6 ns of regeneration, but L3's half cycle goes to the CML-to-CMOS stage and the hold latch, so only L1 and L2 regenerate for a full half cycle each. The row is therefore out of reach in this architecture within the power limit, and it stays on the pending list with the printed figures and 9.8e-12 at tt as the best of the attempts.
 
 ## Long records
 

@@ -80,9 +80,9 @@ xrl3_p avdd l3_p avss rppd w=0.5u l=6.8u
 * small pair, full steering with the 0.43 V input swing
 xcc_in_p cc_p l3_p cc_tail avss sg13_lv_nmos w=0.45u l=0.13u
 xcc_in_n cc_n l3_n cc_tail avss sg13_lv_nmos w=0.45u l=0.13u
-* 24 uA at tt, the tail and one mirror branch stay under 50 uA. l = 0.7 um
-* keeps 95 % of it at ss_cold, where the delay is set.
-xcc_tail cc_tail nbias cc_foot avss sg13_lv_nmos w=3.15u l=0.7u
+* 36 uA at tt, so that a decision that l2 takes late still reaches the
+* hold latch before ck falls at ss_cold. l = 0.7 um keeps 95 % of it there.
+xcc_tail cc_tail nbias cc_foot avss sg13_lv_nmos w=4.7u l=0.7u
 * near-minimum mirrors, the stage is limited by its own capacitance
 xcc_load_p cc_p cc_p avdd avdd sg13_lv_pmos w=0.4u l=0.13u
 xcc_load_n cc_n cc_n avdd avdd sg13_lv_pmos w=0.4u l=0.13u
@@ -129,7 +129,7 @@ xpd_pre_foot pre_foot pdb avss avss sg13_lv_nmos w=25u l=0.13u ng=5
 xpd_l1_foot l1_foot pdb avss avss sg13_lv_nmos w=19.2u l=0.13u ng=4
 xpd_l2_foot l2_foot pdb avss avss sg13_lv_nmos w=12u l=0.13u ng=2
 xpd_l3_foot l3_foot pdb avss avss sg13_lv_nmos w=12u l=0.13u ng=2
-xpd_cc_foot cc_foot pdb avss avss sg13_lv_nmos w=2.4u l=0.13u
+xpd_cc_foot cc_foot pdb avss avss sg13_lv_nmos w=3.6u l=0.13u
 xpd_bias_foot bias_foot pdb avss avss sg13_lv_nmos w=4u l=0.13u
 * gate clamps, minimum size, no current to sink
 xpd_ib ib pd avss avss sg13_lv_nmos w=0.5u l=0.13u

@@ -41,10 +41,10 @@ array set size {
     pd_pre_w 25     pd_pre_nf 5
     pd_foot_w 12    pd_foot_nf 2
     pd_l1_foot_w 19.2 pd_l1_foot_nf 4
-    pd_bias_w 4     pd_cc_w 2.4
+    pd_bias_w 4     pd_cc_w 3.6
     pd_clamp_w 0.5  pd_cc_clamp_w 0.2
     pd_l 0.13       logic_l 0.13
-    cc_in_w 0.45    cc_tail_w 3.15  cc_tail_l 0.7
+    cc_in_w 0.45    cc_tail_w 4.7   cc_tail_l 0.7
     cc_load_w 0.4   cc_sink_ref_w 0.27
     cc_up_w 1.1     cc_sink_w 0.85
     cc_inv_n_w 0.15 cc_inv_p_w 0.7

@@ -40,9 +40,9 @@ The figures below come from the whole run of `signoff run signoff/locfa.toml` wi
 
 The worst ripple shift of every sample comes with the supply edges 100 ps before the sampling edges, and no bracket fell back to its middle. The planted faults are caught as follows: startup_disconnected reads 40 ns at every corner against the 20 ns of bias_startup, kelvin_sense_misplaced reads 0.43 to 0.55 LSB against the 0.15 LSB of model_agreement, majority_bypassed gives 1320 failed checks on the logic bench, and short_load fails the slice's LVS.
 
-signoff/pending lists what is still open, and CI prints it: the calibration of the ripple bench's threshold estimator against a DC bisection, whose error has not been shown within 0.5 mV (below), and two crossings of the specification's ranges outside the locked corners, where the first latch regenerates more slowly than the slice's 110 ps and the preamp misses its plan budgets (Crossings of the specification's ranges), and the missed metastability stretch row. No binding row stands there.
+signoff/pending lists what is still open, and CI prints it: the calibration of the ripple bench's threshold estimator against a DC bisection, whose error read at the clock edge exceeds 0.5 mV (below), the preamp's plan budgets at two crossings of the specification's ranges outside the locked corners, shown out of reach with an NMOS input pair (Crossings of the specification's ranges), and the missed metastability stretch row, shown out of reach within the power limit. No binding row stands there.
 
-The ripple bench reads each comparator's threshold from a ramp, on even and odd sampling edges apart, by timing the first latch's regeneration inside the bracket where the decision flips (see Threshold calibration). Its ramp rises 5.6 mV per sample, twice the ramp bench's slope, to keep the bench within its share of the CI time. The estimator was calibrated against a DC bisection of the same comparators on the slice's schematic before its resize, on the slower ramp, and its error was not shown to be within 0.5 mV. The steeper ramp was compared only with the slower one, and thresholds agreed within 0.63 mV of a common offset (extracted, tt, both seeds). The calibration stands in signoff/pending.
+The ripple bench reads each comparator's threshold from a ramp, on even and odd sampling edges apart, by timing the first latch's regeneration inside the bracket where the decision flips (see Threshold calibration). Its ramp rises 5.6 mV per sample, twice the ramp bench's slope, to keep the bench within its share of the CI time. Against DC bisections of seven comparators on the extracted slice before its first latch was resized, on the ripple bench's own ramp at tt and ff_hot with both seeds (`make calibration`), the estimator reads 0.73 to 0.80 mV high on average and at most 1.11 mV, and reads a 3 mV square wave back within 0.52 mV. The common part is the ramp's slope times the comparators' lag behind VIN, which cancels in the ripple shift, and with VIN referred to the converter's aperture instant the largest error is 0.46 mV. The bisections at ss_cold did not run through, and the calibration stands in signoff/pending.
 
 The encoder runs in every converter bench as a digital co-simulation that draws no current. In the ripple bench its DVDD charge is carried by a proxy of kit devices (ip/locfa_encoder_proxy.sp), clocked by ckd and sized to the routed encoder's 3.29 pC per cycle, which returns through the shared 0.5 ohm ground. The ripple figures above are taken with that proxy, not with the encoder's own transistors. The other converter benches run without it.
 
@@ -71,9 +71,9 @@ The preamp gain misses the plan's 3.5 to 4 at tt (3.47) and ff_hot (3.06). No ro
 
 ## Slice layout
 
-The comparator slice is drawn by layout/slice.tcl from the kit's Magic device generators. It measures 174.7 um by 30 um, and slices abut at a pitch of 30 um: each slice carries its two ladder half-segments at its lower and upper edges (lad_lo and lad_hi on metal2), and vin, ck, ckb, pd, pdb, avdd and avss cross it on metal4. The 20 um wide ladder half-segments set the width of the left column, which also holds the bias leg. The preamp pair is drawn common-centroid (AABBBBAA) between two dummy fingers, and the first latch's track and cross pairs as mirrored islands (ABBA) between dummy gate stripes. signoff/slice.toml checks the slice and a stack of three abutted slices (layout/stack.py) for DRC and LVS.
+The comparator slice is drawn by layout/slice.tcl from the kit's Magic device generators. It measures 176.5 um by 30 um, and slices abut at a pitch of 30 um: each slice carries its two ladder half-segments at its lower and upper edges (lad_lo and lad_hi on metal2), and vin, ck, ckb, pd, pdb, avdd and avss cross it on metal4. The 20 um wide ladder half-segments set the width of the left column, which also holds the bias leg. The preamp pair is drawn common-centroid (AABBBBAA) between two dummy fingers, and the first latch's track and cross pairs as mirrored islands (ABBA) between dummy gate stripes. signoff/slice.toml checks the slice and a stack of three abutted slices (layout/stack.py) for DRC and LVS.
 
-The first latch's tail, power-down switch and clock switches are placed ahead of its pairs, so that its outputs run over the two pairs alone and end at the second latch's track pair, which stands between its two neutralising devices. The pair sources reach the clock switches on straps below the row. The diffusion contacts of both pairs cover the middle 40% of each finger, which keeps the contact columns away from most of the gate and source beside them. l1_p runs on the track above the contact columns and l1_n on a track of its own over their middle, 2.1 um lower. In the cross pair the gate stub shared by the two islands carries l1_p and drops only to l1_p's track, while the l1_n drains beside it drop only to l1_n's track, so the two never run side by side. The outer l1_n stubs stand 1.4 um from the l1_p drains. The loads of all three latches stand just above their output tracks and hang from the avdd rail on metal1, the first latch's over gate stubs of their own net. Under the first latch's tracks, the second latch's outputs leave their drains downwards and run below the row to its cross pair. Each first-latch output carries 4.8 to 4.9 fF of extracted wiring, 1.05 fF of it between l1_n and l1_p. The preamp loads are seven straight rsil segments each, because the generator's bent rsil does not pass LVS (Design failures, "Bent rsil loads not extracted").
+The first latch's tail, power-down switch and clock switches are placed ahead of its pairs, so that its outputs run over the two pairs alone and end at the second latch's track pair, which stands between its two neutralising devices. The pair sources reach the clock switches on straps below the row. The diffusion contacts of both pairs cover the middle 40% of each finger, which keeps the contact columns away from most of the gate and source beside them. l1_p runs on the track above the contact columns and l1_n on a track of its own over their middle, 2.1 um lower. In the cross pair the gate stub shared by the two islands carries l1_p and drops only to l1_p's track, while the l1_n drains beside it drop only to l1_n's track, so the two never run side by side. The outer l1_n stubs stand 1.4 um from the l1_p drains. The loads of all three latches hang from the avdd rail on metal1. Those of L2 and L3 stand just above their output tracks, and those of L1 0.9 um above the top of its cross pair, over gate stubs of their own net. Under the first latch's tracks, the second latch's outputs leave their drains downwards and run below the row to its cross pair. Each first-latch output carries 5.1 to 5.6 fF of extracted wiring, 1.06 fF of it between l1_n and l1_p. The preamp loads are seven straight rsil segments each, because the generator's bent rsil does not pass LVS (Design failures, "Bent rsil loads not extracted").
 
 ![slice layout](doc/slice_layout.png)
 
@@ -87,7 +87,7 @@ These figures come from benches/slice_decision.sp, the slice alone fed from locf
 
 ## Crossings of the specification's ranges
 
-Each block's shortest bench was run once more at ff_hot_low (ff, 1.14 V, 105 C), ss_bcs_cold (ss devices with best-case resistors and capacitors, 1.14 V, -20 C) and ff_wcs_hot (ff devices with worst-case resistors and capacitors, 1.26 V, 105 C), outside CI. doc/crossings.md holds the table and the command. Every block works at every crossing, and every decision there was right. The first latch's time constant misses the slice's bound of 110 ps at ff_hot_low (125.6 ps) and ff_wcs_hot (115.2 ps). At ff_hot_low the top comparator's input pair is out of saturation at balance and the preamp gain is 2.82, and at ff_wcs_hot the preamp bandwidth is 1.38 GHz. Both stand in signoff/pending.
+Each block's shortest bench was run once more at ff_hot_low (ff, 1.14 V, 105 C), ss_bcs_cold (ss devices with best-case resistors and capacitors, 1.14 V, -20 C) and ff_wcs_hot (ff devices with worst-case resistors and capacitors, 1.26 V, 105 C), outside CI. doc/crossings.md holds the table and the command. Every block works at every crossing, and every decision there was right. The first latch missed the slice's bound of 110 ps at ff_hot_low (125.6 ps) and ff_wcs_hot (115.2 ps) until its tail was made 1.6 times the others, which gives 100.9 and 92.1 ps there. At ff_hot_low the top comparator's input pair is out of saturation at balance and the preamp gain is 2.82, and at ff_wcs_hot the preamp bandwidth is 1.38 GHz. With an NMOS input pair whose input reaches 1.12 V on a 1.14 V supply, the gain and the saturation margin cannot both be met there, and the case stands in signoff/pending.
 
 ## Run time
 

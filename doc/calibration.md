@@ -12,7 +12,7 @@ Every run of a calibration uses the corner header and seed of one ripple sample 
 
 The clean ramp is the ripple deck with alignment 0. A second ramp adds a 3 mV square wave at 250 MHz to VIN, its edges at the falling clock edges, while the recorded VIN leaves it out. Its thresholds on even and odd edges must move by -3 mV and +3 mV against the clean ramp.
 
-All runs used the converter decks' settings of the time: trapezoidal integration with a 100 ps largest step, KLU, reltol 1e-3 and a truncation tolerance of 7. A few comparators were bisected again at reltol 1e-4 to see how far the reference itself moves with the tolerance. The converter decks have since changed to gear integration with a 50 ps largest step (Design failures, "Trapezoidal ringing on the extracted slice"), and the calibration has not been repeated with those settings.
+The first runs, on the slice's schematic, used the converter decks' settings of the time: trapezoidal integration with a 100 ps largest step, KLU, reltol 1e-3 and a truncation tolerance of 7, on a ramp of 2.8 mV per sample. A few comparators were bisected again at reltol 1e-4 to see how far the reference itself moves with the tolerance. The later runs use the ripple deck as CI runs it, on the extracted slice, with gear integration, its ramp of 5.6 mV per sample, the encoder's current proxy and a 1 Tohm shunt at every node, and the bisection deck carries the same proxy and shunt.
 
 ## Runs
 
@@ -25,6 +25,8 @@ All runs are of the schematic, made by `make calibration` at tt or by the same c
 | ff_hot, seed 1 | the same at ff_hot with no `--reference` and no extra ramp | 17 bisections, clean and square ramps |
 
 The first clean and square ramps of seed 2 ran at reltol 2e-3 and stopped with 'timestep too small'. The clean ramp was taken from a run of the same deck at reltol 1e-3, and the square ramp was repeated with `--only square`.
+
+The later runs are those of `make calibration` on the extracted slice before its first latch was resized (Design failures, "First latch slow at ff, 1.14 V and 105 C"): comparators 0, 2, 5, 8, 11, 14 and 16 of both seeds at tt, ss_cold and ff_hot, 54 ngspice runs and 217 CPU-minutes in 50 minutes with five runs at once. The figure referred to the aperture instant was then read from the same runs with `--analyse-only --aperture 235e-12`.
 
 ## Results
 
@@ -48,6 +50,22 @@ Every error against the bisection has the same sign. The ramp reads 0.44 to 0.60
 
 The bound of 0.5 mV is therefore met by the spread of the errors about their mean, by the clean parity difference and at tt by the square wave's readback once the memory is taken out, but not by the largest error against the DC bisection (0.73 to 0.90 mV), nor by the square wave's readback itself (0.56 to 0.70 mV), nor at ff_hot by that readback with the memory taken out (0.61 mV).
 
+### Extracted slice, ripple ramp
+
+| Figure | tt, seed 1 | tt, seed 2 | ff_hot, seed 1 | ff_hot, seed 2 |
+|---|---|---|---|---|
+| largest error against the bisection | 1.00 mV | 1.11 mV | 1.00 mV | 1.00 mV |
+| mean error | +0.80 mV | +0.80 mV | +0.74 mV | +0.73 mV |
+| largest departure from the mean error | 0.25 mV | 0.31 mV | 0.25 mV | 0.27 mV |
+| largest error with VIN referred to 235 ps before the edge | 0.34 mV | 0.46 mV | 0.34 mV | 0.35 mV |
+| largest clean difference between even and odd thresholds | 0.27 mV | 0.58 mV | 0.31 mV | 0.32 mV |
+| largest error reading back the 3 mV square wave | 0.52 mV | 0.51 mV | 0.38 mV | 0.25 mV |
+| brackets that fell back to their middle, clean and square | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+
+Every error against the bisection again has the same sign, and the common part grows with the ramp's slope, from +0.44 to +0.60 mV at 2.8 mV per sample to +0.73 to +0.80 mV at 5.6 mV per sample. A comparator decides on VIN as it was somewhat before the clock edge, because the preamp and the first latch's track pair follow VIN with a delay, so on a rising ramp the threshold read at the edge lies above the DC threshold by the slope times that delay. The sine bench measured the converter's aperture delay at 235 ps before the ck crossing at tt (Behavioural model, Model against the transistor sine). With each clean threshold referred to VIN that much earlier, using the ramp's slope over whole clock periods so that the kick at the edges cancels, the largest error falls to 0.34 to 0.46 mV at tt and ff_hot. The ripple bench does not apply this, because its figure is a difference of two ramps of the same slope, in which the lag cancels. The aperture delay was measured only at tt and before the first latch's resize, and it was used unchanged at ff_hot.
+
+At ss_cold every bisection of both seeds stopped with 'a decision between logic levels'. The bisection deck reads t[k] at fixed times after each step of VIN, and at ss_cold it found 0.55 to 0.97 V there, mostly in the first cycle after a step, so the fixed read times do not hold at the slow corner. That deck was not changed.
+
 ## Cost of the ripple bench
 
 The ripple deck starts its ramp after a lead-in of 12 ns, now 16 ns, instead of 40 ns, because it judges thresholds from t[k] rather than codes with DATA_VALID. Sampling edges before 12 ns are not read (Design failures, "Ripple shift of 16 mV from the first samples at ss_cold"). With three ramps for each of 2 seeds at 3 corners, the ramp bench's slope of 2.8 mV per sample (137 cycles) came to about 230 CPU-minutes for the whole bench, against 150 CPU-minutes allowed. reltol 2e-3, which took 15 to 18% fewer Newton iterations over 30 ns of the core, and a truncation tolerance of 14 both stopped runs with 'timestep too small' and are not used. Fewer saved nodes gave no measurable saving: over 50 ns of the core, 1 and 56 saved nodes took the same iterations and CPU times within 6% of each other. Gear integration, which the extracted slice needs, costs more again.
@@ -66,4 +84,4 @@ Against the slower ramp, the steeper ramp's thresholds lie 0.23 to 0.30 mV highe
 
 ## Limits
 
-The calibration was run at tt on the ripple bench's two seeds and at ff_hot on seed 1, without bisections at reltol 1e-4 there. ss_cold, where the latch swings least, was not calibrated. The levels at which the latch is timed are fractions of its measured swing so that they follow the corner.
+The estimator is calibrated at tt and ff_hot, on both seeds, on the extracted slice before the first latch's resize and on the schematic before the slice's earlier resize. It was not calibrated at ss_cold, where the bisection deck's read times fail, and not on the slice as it is now. Its error against the DC bisection exceeds 0.5 mV at every calibrated corner as read at the edge (0.73 to 1.11 mV), and is within it only when referred to the converter's aperture instant (0.34 to 0.46 mV), which the ripple bench does not do. The square wave's readback error is 0.25 to 0.52 mV. The case stays in signoff/pending as threshold_calibration. The levels at which the latch is timed are fractions of its measured swing so that they follow the corner.

@@ -98,6 +98,6 @@ The wake-up bench at tt of the clean-clone run: PD released at 0 ns, pulses of 5
 
 ![wake-up at tt](wakeup_tt.png)
 
-The comparator slice as drawn by layout/slice.tcl, 174.7 um by 30 um:
+The comparator slice as drawn by layout/slice.tcl, 176.5 um by 30 um:
 
 ![slice layout](slice_layout.png)

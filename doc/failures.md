@@ -247,3 +247,7 @@ Run at the crossings of the specification's ranges, the first latch of the extra
 ## Model block deck after the first latch's resize
 
 With the larger first latch, the model's block deck stopped at ff_hot. L1 started from 100 uV brought L2 to 11 mV at the falling edge, above the deck's small-signal limit of 10 mV, and L3's time constant from starts of 10 and 100 uV differed by 8.3%, above the deck's 5%, because the smaller start was of the order of the latch's own offset during the measurement. L1 now starts from 3 and 30 uV and L3 from 30 and 300 uV. At ff_hot this gives L2 starts of 1.7 to 1.9 mV and L3 time constants of 78.3 and 80.2 ps.
+
+## Missed decision at ss_cold after the first latch's resize
+
+The first clean-clone run with the resized first latch (commit c82ce92) failed the ripple row at ss_cold, seed 1, with 7.31 mV. Comparator 4 read 7.5 mV apart on its clean even and odd edges, because one odd sample 1.2 mV above its threshold came out 0 while its first latch had regenerated to 1. Run again with the slice's internal nodes saved, L2 and L3 took the right value, but the CML-to-CMOS output fell only to 0.40 V by the rising ck edge and then stalled there while the edge disturbed L3, so dec rose too late and the hold latch, open only while ck is high, let its keeper pull held back to 0. The slice before the resize, run on the same deck, had dec at 0.9 V 0.1 ns after the same edge, so the capture there had little margin too. The CML-to-CMOS tail is now 4.7 um (36 uA at tt, its power-down foot scaled to match). On the first netlist with only that tail widened, the same sample reaches held = 0.97 V when ck falls, and on the drawn slice the ripple bench at ss_cold reads 1.78 and 2.21 mV on the two seeds with no bracket falling back.

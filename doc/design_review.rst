@@ -18,12 +18,12 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - A latch tau of 40 ps is out of reach with 2.5 kohm rsil loads and about 30 fF per output node (gm R near 1.8 gives 90 to 112 ps). Shrinking L1 to chase it raises the offset.
      - serious
      - Tau budget of 100 ps at tt and 110 ps at every corner, swing 0.3 to 0.5 V, L1 devices of at least 0.5 um2.
-     - Slice block bench (benches/slice.sp) prints L1 tau: 78.9, 75.9 and 90.3 ps at tt, ss_cold and ff_hot (schematic), and the slice's decision bench 95.1, 93.7 and 105.0 ps (extracted, ``make crossings``). The model's block deck (benches/model_slice.sp) gives each latch's small-signal tau in its own phase: 92.9, 122.6 and 75.6 ps for L1, L2 and L3 at tt, 102.9, 129.0 and 79.7 ps at ff_hot (extracted, clean-clone run).
+     - Slice block bench (benches/slice.sp) prints L1 tau: 62.2, 58.6 and 73.3 ps at tt, ss_cold and ff_hot (schematic), and the slice's decision bench 75.4, 73.8 and 84.4 ps (extracted, ``make crossings``). The model's block deck (benches/model_slice.sp) gives each latch's small-signal tau in its own phase: 74.3, 122.7 and 76.8 ps for L1, L2 and L3 at tt, 84.1, 129.0 and 79.1 ps at ff_hot (extracted, clean-clone run).
    * - 2
      - Thresholds read from L1's output at the sampling edge miss the cross-coupled pair's offset, so a comparator of 5.3 mV sigma can read 3 to 5 mV.
      - serious
      - Offset from a DC bisection of VIN on t[k]. Ramp thresholds from the decision flip, refined a fixed time into regeneration and never moved outside the decision's bracket.
-     - Offset bench (bisection on the decision), 2.99 mV sigma over 40 seeds at tt in the clean-clone run (4.01 mV before the slice was resized). The ramp estimator times the first latch's regeneration through two levels, which leaves out the cross-coupled pair's own offset (test ``test_imbalance_ignores_the_cross_pair_offset``), and falls back to the bracket's middle when the latch disagrees with the decision (``test_latch_zero_outside_the_bracket_falls_back_and_is_counted``). ``make calibration`` compares it with a DC bisection of all 17 comparators of both ripple seeds at tt, and the same command was run on seed 1 at ff_hot (see Threshold calibration). Not yet: the calibration at ss_cold.
+     - Offset bench (bisection on the decision), 2.19 mV sigma over 40 seeds at tt in the clean-clone run (4.01 mV before the slice's first resize, 2.99 mV before its first latch's second). The ramp estimator times the first latch's regeneration through two levels, which leaves out the cross-coupled pair's own offset (test ``test_imbalance_ignores_the_cross_pair_offset``), and falls back to the bracket's middle when the latch disagrees with the decision (``test_latch_zero_outside_the_bracket_falls_back_and_is_counted``). ``make calibration`` compares it with DC bisections of seven comparators of both ripple seeds at tt, ss_cold and ff_hot (see Threshold calibration). Not yet: the calibration at ss_cold, where the bisection deck's read times fail, and on the slice as it is now.
    * - 3
      - A fit over all samples of a ramp under a two-period ripple averages +7 / -7 mV to nothing and passes a failing seed.
      - serious
@@ -83,7 +83,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - The ripple estimator put clean even and odd thresholds up to 2.9 mV apart against a margin of 0.14 mV, so the ripple row was shown neither met nor missed.
      - serious
      - The first latch's regeneration is timed instead of read at a fixed instant, and the estimator is compared with a DC bisection of the same comparators and seed.
-     - Threshold calibration: errors within 0.32 mV of a common mean, clean parity differences of at most 0.35 mV (schematic before its resize). Not yet: the absolute error of 0.73 to 0.90 mV and the square wave's readback error of 0.56 to 0.70 mV against the bound of 0.5 mV, and no run on the extracted slice or at ss_cold. The case stands on the pending list as threshold_calibration.
+     - Threshold calibration: on the extracted slice before its first latch's resize, errors within 0.31 mV of a common +0.73 to +0.80 mV, which is the ramp's slope times the comparators' lag, and at most 0.46 mV when referred to the converter's aperture instant. Not yet: the error of 0.99 to 1.11 mV as the ripple bench reads it at the edge and the square wave's readback error of up to 0.52 mV against the bound of 0.5 mV, no run at ss_cold, none on the slice as it is now. The case stands on the pending list as threshold_calibration.
    * - E
      - Under the 50 mV square wave on AVDD, tap minus VIN moved by about 2 mV at taps 4 and 12 and 3.2 mV at tap 8 at every sampling edge, at tt and ff_hot. The preamp outputs follow AVDD through the rsil loads and couple through the input devices' gate-drain overlap into the taps, which recovered slowly through the ladder and the midpoint capacitor on AVSS.
      - serious
@@ -98,7 +98,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - An offset of 4.01 mV over 40 seeds has an upper 95% bound near 5.15 mV, above the specification's 5 mV.
      - serious
      - Larger and longer first-latch track and cross pairs and preamp pair, which cut each pair's share of the offset, at the same tau budget.
-     - Offset bench, 40 seeds at tt: 2.73 mV on the schematic, and 3.00 mV on the extracted slice in the clean-clone run of the README.
+     - Offset bench, 40 seeds at tt: 2.73 mV on the schematic and 3.00 mV on the extracted slice with the first latch as first resized, and 2.19 mV with its present sizes in the clean-clone run of the README.
    * - H
      - The converter fixture left t0 to t16 unloaded, though the output NOR is sized for 25 fF, and had no clock tree on ckd and no wire load on the ib lines, pd and pdb.
      - minor
@@ -113,12 +113,12 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - The extracted slice made the converter benches 70% slower than the schematic, which the CI budget cannot carry.
      - serious
      - layout/reduce.py writes alike fingers once with a multiplier, joins the rsil segments of each load, drops couplings under 0.1 fF and removes the resistor bodies that Magic extracts as loose nets. Fingers joined into one multi-finger device of their summed width were tried first and gave the first latch a time constant 11% shorter than Magic's netlist.
-     - tests/test_reduce.py, and the decision bench at tt: 94.5 ps on the reduced netlist against 95.1 ps on Magic's. The run time section of the README gives the cost of each bench in the whole run.
+     - tests/test_reduce.py, and the decision bench at tt: 75.1 ps on the reduced netlist against 75.4 ps on Magic's. The run time section of the README gives the cost of each bench in the whole run.
    * - K
      - Drawn on the old wiring, the resized first latch regenerated with 105.8 to 113.5 ps (extracted), above the plan's 100 ps at tt and 110 ps at every corner, because its output tracks crossed the pairs' contact columns and ran beside each other.
      - serious
      - The first latch redrawn with contact columns over the middle of each finger, separated output tracks and mirrored cross-pair islands (Design failures, "First latch slow on its old wiring at the new sizes").
-     - The slice's own row l1_regeneration, at most 110 ps at every corner in signoff/slice.toml: 98.9, 100.4 and 106.0 ps at tt, ss_cold and ff_hot (extracted).
+     - The slice's own row l1_regeneration, at most 110 ps at every corner in signoff/slice.toml: 75.4, 73.8 and 84.4 ps at tt, ss_cold and ff_hot (extracted, clean-clone run).
    * - L
      - On the extracted slice, trapezoidal integration stopped the ramp and the wake-up at ss_cold and five of six ripple runs with 'timestep too small', and the schematic never did.
      - serious
@@ -133,7 +133,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - Wider tails scaled with the longer length put active power near 25 mW, above the specification's 22 mW (changed-plan review).
      - serious
      - None needed.
-     - Power bench at tt: 17.2 mW on the schematic, 16.9 mW on the extracted slice in the clean-clone run.
+     - Power bench at tt: 17.2 mW on the schematic before the first latch and CML-to-CMOS stage were enlarged, 18.9 mW on the extracted slice in the clean-clone run.
    * - O
      - The larger preamp pair loads the preamp with more gate capacitance, so its bandwidth falls below the plan's 1.5 GHz (changed-plan review).
      - minor
@@ -153,7 +153,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - The longer bias mirror slows the start-up, so the far slice's tail may settle after the specification's 20 ns at ss_cold (changed-plan review).
      - minor
      - Only the PMOS mirror and the outputs were lengthened, the NMOS side kept short.
-     - Startup bench: 13.9 ns at ss_cold in the clean-clone run (schematic of the bias core).
+     - Startup bench: 13.7 ns at ss_cold in the clean-clone run (schematic of the bias core).
    * - S
      - At ss_cold the first decisions after PD release are not yet the comparators' own, and one wrong early decision of comparator 0 put its ripple shift at 16.3 mV in a clean-clone run.
      - serious
@@ -163,7 +163,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - The first latch regenerated with 125.6 ps at ff_hot_low and 115.2 ps at ff_wcs_hot (extracted), above the slice's 110 ps, at crossings of the specification's ranges that the locked corners do not reach. The bias current falls 12% at 1.14 V, and more current through the same cross pair lowers its gm/Id.
      - minor
      - L1 tail 1.6 times the L2 and L3 tails with its power-down foot scaled alike, cross pair 9.8 um wide, loads 7.5 um, about 87 uA more per slice at tt (Design failures, "First latch slow at ff, 1.14 V and 105 C").
-     - Decision bench at the crossings (extracted, ``make crossings``): 100.9 ps at ff_hot_low and 92.1 ps at ff_wcs_hot, first-latch swing 0.41 to 0.47 V on the slice bench. doc/crossings.md, First latch, with five attempts.
+     - Decision bench at the crossings (extracted, ``make crossings``): 101.0 ps at ff_hot_low and 92.1 ps at ff_wcs_hot, first-latch swing 0.41 to 0.47 V on the slice bench. doc/crossings.md, First latch, with five attempts.
    * - U
      - Two wrong comparators near the thermometer edge leave two one-to-zero lines, and the OR-ROM names the OR of their codes: level 8 with comparators 7 and 10 wrong reads 15.
      - serious
@@ -173,19 +173,24 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - A slip in the core's wiring that moves the thresholds by less than 1 LSB passes every conversion row, and a model fitted to the converter's own taps would follow it.
      - serious
      - The model builds its thresholds from the ladder as drawn and from block runs of one slice, never from the converter's taps, and is held to the transistor ramp within 0.15 LSB at every corner.
-     - Model bench (``model.threshold_error_lsb``). The planted fault kelvin_sense_misplaced joins REFB_S to the first ladder node instead of tap 0, pulls the lower taps down by up to 9.7 mV and reads 0.43 to 0.55 LSB at the three corners in the clean-clone run, while every conversion row passes.
+     - Model bench (``model.threshold_error_lsb``). The planted fault kelvin_sense_misplaced joins REFB_S to the first ladder node instead of tap 0, pulls the lower taps down by up to 9.7 mV and reads 0.42 to 0.60 LSB at the three corners in the clean-clone run, while every conversion row passes.
    * - W
      - The routed encoder switches 3.3 pC per cycle, ten times the 0.3 pC assumed, with 10 to 13 mA peaks after the falling ckd edge, about 5 to 6 mV across the shared 0.5 ohm ground.
      - serious
      - A DVDD current proxy of kit devices, sized to the flow's switched charge, clocked by ckd and returned through the shared ground, runs in every ripple ramp.
-     - Flow bench (``flow.switched_charge_pc``), benches/encoder_proxy.sp (3.30, 3.37 and 3.19 pC per cycle at tt, ss and ff against 3.29 pC), ripple bench with the proxy: 0.97 to 1.75 mV in the clean-clone run.
+     - Flow bench (``flow.switched_charge_pc``), benches/encoder_proxy.sp (3.30, 3.37 and 3.19 pC per cycle at tt, ss and ff against 3.29 pC), ripple bench with the proxy: 1.49 to 2.21 mV in the clean-clone run.
    * - X
      - A model of static thresholds misses the converter's ramp by up to 0.147 LSB at ff_hot, where the thresholds read 1.1 to 2.9 mV above the taps, against the 0.15 LSB of model_agreement.
      - serious
      - The model adds the shift that one slice shows on the same ramp through 850 ohm, read at three input levels by the same estimator.
-     - Model bench at every corner: 0.035, 0.050 and 0.109 LSB at tt, ss_cold and ff_hot in the clean-clone run. The remaining part at ff_hot, up to 2.2 mV at the bottom of the range, is not traced (Design failures, "A static model behind the ramp's thresholds").
+     - Model bench at every corner: 0.076, 0.094 and 0.125 LSB at tt, ss_cold and ff_hot in the clean-clone run. The part of the ramp's shift that one slice does not show, up to 2.2 mV at the bottom of the range at ff_hot in an earlier run, is not traced (Design failures, "A static model behind the ramp's thresholds").
    * - Y
      - The capture of a late decision is slow: t reaches 0.7 of the supply about 1 ns after L3 passes 20 mV, so L3 adds little regeneration, and the unresolved window is near 1e-10 V.
      - minor
      - None. The metastability row is a stretch row. The model counts a decision as resolved only when L3 starts its phase at 20 mV or more.
-     - Model bench (``model.error_rate``, ``model.window_v``): 1.8e-8, 1.6e-8 and 4.7e-8 errors per sample at tt, ss_cold and ff_hot in the clean-clone run, against the stretch row's 1e-12.
+     - Model bench (``model.error_rate``, ``model.window_v``): 1.4e-9, 1.2e-9 and 6.5e-9 errors per sample at tt, ss_cold and ff_hot in the clean-clone run, against the stretch row's 1e-12, shown out of reach within the power limit (Behavioural model, Metastability).
+   * - Z
+     - With the first latch resized for the crossings, the hold latch missed a 0-to-1 decision of comparator 4 at ss_cold and the ripple row read 7.31 mV. The CML-to-CMOS output of a decision that L2 takes near the end of its phase crosses dec's threshold only as ck rises, and the hold latch is open only while ck is high.
+     - serious
+     - CML-to-CMOS tail 4.7 um, 36 uA at tt (Design failures, "Missed decision at ss_cold after the first latch's resize").
+     - Ripple bench at ss_cold (1.78 and 2.21 mV, no fallback) and the whole run at every corner.

@@ -14,23 +14,23 @@ t[16:0], ckd --> encoder (SystemVerilog, DVDD) --> CODE[3:0], UNR, OVR, DATA_VAL
 
 ## Results
 
-The figures below come from the whole run of `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone of commit 94cd06f on 2026-12-21, which exited 0 after 46.6 minutes on 8 cores (below, the clean-clone run). Every converter bench simulates the comparator slice as extracted from its layout by Magic (capacitances only, reduced by layout/reduce.py) and the bias core, clock block and PD conditioner as their schematics, which have no layout yet, which is why signoff reports the rows as met "on the schematic". The corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). The run ends signoff/locfa.toml in SIGNOFF PASS: every binding row is met at every corner it names, and of the two stretch rows the metastability row is missed. The same run ends signoff/slice.toml in SIGNOFF PASS, and all four planted faults are caught. signoff/pending still lists four items of the project's own (see below).
+The figures below come from the whole run of `signoff run signoff/locfa.toml` within `.ci/run` on a clean clone of commit 651153d on 2026-12-22, which exited 0 after 36.6 minutes on 8 cores (below, the clean-clone run). Every converter bench simulates the comparator slice as extracted from its layout by Magic (capacitances only, reduced by layout/reduce.py) and the bias core, clock block and PD conditioner as their schematics, which have no layout yet, which is why signoff reports the rows as met "on the schematic". The corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, resistors and capacitors worst case) and ff_hot (ff, 1.26 V, 105 C, best case). The run ends signoff/locfa.toml in SIGNOFF PASS: every binding row is met at every corner it names, and of the two stretch rows the metastability row is missed. The same run ends signoff/slice.toml in SIGNOFF PASS, and all four planted faults are caught. signoff/pending still lists three items of the project's own (see below).
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
 | ramp: missing codes and flags | 0 | 0 | tt, ss_cold, ff_hot | extracted |
 | ramp: reversals | 0 | 0 | tt, ss_cold, ff_hot | extracted |
-| ramp: distance from the ideal bin | at most 1 LSB | 0.046 / 0.014 / 0.112 LSB | tt / ss_cold / ff_hot | extracted |
-| comparator offset sigma, 40 seeds | at most 5 mV | 2.99 mV | tt | extracted |
-| ripple shift, worst of both alignments and parities, encoder current proxy on DVDD | at most 6 mV | 1.46 and 1.75 / 0.97 and 1.50 / 1.23 and 1.60 mV | tt / ss_cold / ff_hot, seeds 1 and 2 | extracted |
-| wake-up, PD released to DATA_VALID | at most 40 ns | 32.4 to 34.7 ns | worst at ss_cold | extracted |
+| ramp: distance from the ideal bin | at most 1 LSB | 0.070 / 0.008 / 0.176 LSB | tt / ss_cold / ff_hot | extracted |
+| comparator offset sigma, 40 seeds | at most 5 mV | 2.19 mV | tt | extracted |
+| ripple shift, worst of both alignments and parities, encoder current proxy on DVDD | at most 6 mV | 1.49 and 1.84 / 1.78 and 2.21 / 1.63 and 1.76 mV | tt / ss_cold / ff_hot, seeds 1 and 2 | extracted |
+| wake-up, PD released to DATA_VALID | at most 40 ns | 32.4 to 34.8 ns | worst at ss_cold | extracted |
 | codes off by more than 1 LSB while DATA_VALID is high | 0 | 0 | tt, ss_cold, ff_hot | extracted |
-| active power from AVDD, REFT and REFB | at most 22 mW | 16.9 mW | tt | extracted |
-| AVDD current in PD, clock and VIN running | at most 20 uA | 5.67 uA | ff_hot | extracted |
-| far slice tail current within 2% after PD release or supply ramp | at most 20 ns | 11.6 to 13.9 ns | worst at ss_cold | schematic |
-| model thresholds against the transistor ramp | at most 0.15 LSB | 0.035 / 0.050 / 0.109 LSB | tt / ss_cold / ff_hot | model against extracted |
-| errors above 1 LSB per sample (stretch) | at most 1e-12 | 1.8e-8 / 1.6e-8 / 4.7e-8, missed | tt / ss_cold / ff_hot | model |
-| SNDR, near-Nyquist sine, worst of 20 offset draws (stretch) | at least 23 dB | 24.62 / 24.64 / 24.55 dB | tt / ss_cold / ff_hot | model |
+| active power from AVDD, REFT and REFB | at most 22 mW | 18.9 mW | tt | extracted |
+| AVDD current in PD, clock and VIN running | at most 20 uA | 5.55 uA | ff_hot | extracted |
+| far slice tail current within 2% after PD release or supply ramp | at most 20 ns | 11.6 to 13.7 ns | worst at ss_cold | schematic |
+| model thresholds against the transistor ramp | at most 0.15 LSB | 0.076 / 0.094 / 0.125 LSB | tt / ss_cold / ff_hot | model against extracted |
+| errors above 1 LSB per sample (stretch) | at most 1e-12 | 1.4e-9 / 1.2e-9 / 6.5e-9, missed | tt / ss_cold / ff_hot | model |
+| SNDR, near-Nyquist sine, worst of 20 offset draws (stretch) | at least 23 dB | 24.56 / 24.60 / 24.45 dB | tt / ss_cold / ff_hot | model |
 | encoder against the model, failed checks | 0 | 0 (2767 cycles, 2723 bound checks) | | RTL |
 | unknown outputs after reset in Icarus | 0 | 0 | | RTL |
 | worst setup slack, slow library, 5% derate | at least 0 ns | 0.104 ns | | routed encoder |
@@ -38,7 +38,7 @@ The figures below come from the whole run of `signoff run signoff/locfa.toml` wi
 | router violations | 0 | 0 | | routed encoder |
 | encoder DVDD power, random input (stretch, no limit) | | 1.98 mW | typical library | routed encoder |
 
-The worst ripple shift of every sample comes with the supply edges 100 ps before the sampling edges, and no bracket fell back to its middle. The planted faults are caught as follows: startup_disconnected reads 40 ns at every corner against the 20 ns of bias_startup, kelvin_sense_misplaced reads 0.43 to 0.55 LSB against the 0.15 LSB of model_agreement, majority_bypassed gives 1320 failed checks on the logic bench, and short_load fails the slice's LVS.
+The worst ripple shift of every sample comes with the supply edges 100 ps before the sampling edges, and no bracket fell back to its middle. The planted faults are caught as follows: startup_disconnected reads 40 ns at every corner against the 20 ns of bias_startup, kelvin_sense_misplaced reads 0.42 to 0.60 LSB against the 0.15 LSB of model_agreement, majority_bypassed gives 1320 failed checks on the logic bench, and short_load fails the slice's LVS.
 
 signoff/pending lists what is still open, and CI prints it: the calibration of the ripple bench's threshold estimator against a DC bisection, whose error read at the clock edge exceeds 0.5 mV (below), the preamp's plan budgets at two crossings of the specification's ranges outside the locked corners, shown out of reach with an NMOS input pair (Crossings of the specification's ranges), and the missed metastability stretch row, shown out of reach within the power limit. No binding row stands there.
 
@@ -46,7 +46,7 @@ The ripple bench reads each comparator's threshold from a ramp, on even and odd 
 
 The encoder runs in every converter bench as a digital co-simulation that draws no current. In the ripple bench its DVDD charge is carried by a proxy of kit devices (ip/locfa_encoder_proxy.sp), clocked by ckd and sized to the routed encoder's 3.29 pC per cycle, which returns through the shared 0.5 ohm ground. The ripple figures above are taken with that proxy, not with the encoder's own transistors. The other converter benches run without it.
 
-The model, its parameters and its long records are described in doc/model.md, and the macro's figures are gathered in doc/datasheet.md. The model holds every threshold of the transistor ramp within 0.109 LSB. Its error rate misses the stretch row by four orders of magnitude at every corner, because a late decision reaches t only about 1 ns after the third latch passes 20 mV, so that the third latch adds little regeneration. Three attempts at tt, outside CI, reached at best 9.8e-12, with the first and second latches drawing about 4.9 mW more, and the row is out of reach in this architecture within the power limit (Behavioural model, Metastability). A transistor run of the extracted converter on a 246 MHz sine at tt, outside CI, gives an SNDR of 24.1 dB on 128 samples against 25.1 dB for ideal codes of the same samples, which is also what the static model gives for them (Behavioural model).
+The model, its parameters and its long records are described in doc/model.md, and the macro's figures are gathered in doc/datasheet.md. The model holds every threshold of the transistor ramp within 0.125 LSB. Its error rate misses the stretch row by three orders of magnitude at every corner, because a late decision reaches t only about 1 ns after the third latch passes 20 mV, so that the third latch adds little regeneration. Three attempts at tt, outside CI, on the slice before its first latch's resize took the rate from 1.8e-8 to 9.8e-12. On the present slice the same steps are estimated at about 1.3e-11 with the active power near 21.3 mW, so the row is out of reach in this architecture within the power limit (Behavioural model, Metastability). A transistor run of the extracted converter on a 246 MHz sine at tt, outside CI, gives an SNDR of 24.1 dB on 128 samples against 25.1 dB for ideal codes of the same samples, which is also what the static model gives for them (Behavioural model).
 
 The ramp at tt of the clean-clone run, judged on every code with DATA_VALID high, plotted by locfa/plot.py from that run's table:
 
@@ -56,13 +56,13 @@ Block benches, run by `make crossings` (see Crossings of the specification's ran
 
 | Figure | tt | ss_cold | ff_hot | Plan budget |
 |---|---|---|---|---|
-| first-latch regeneration time constant, decision bench, extracted | 95.1 ps | 93.7 ps | 105.0 ps | 100 ps at tt, 110 ps |
-| same, slice bench, schematic | 78.9 ps | 75.9 ps | 90.3 ps | |
+| first-latch regeneration time constant, decision bench, extracted | 75.4 ps | 73.8 ps | 84.4 ps | 100 ps at tt, 110 ps |
+| same, slice bench, schematic | 62.2 ps | 58.6 ps | 73.3 ps | |
 | preamp gain | 3.47 | 3.81 | 3.06 | 3.5 to 4 |
-| preamp bandwidth | 1.81 GHz | 1.80 GHz | 1.77 GHz | 1.5 GHz |
+| preamp bandwidth | 1.79 GHz | 1.78 GHz | 1.76 GHz | 1.5 GHz |
 | top comparator's input pair, margin to saturation at balance | +107 mV | +148 mV | +30 mV | above 0 |
-| latch swings, L1 / L2 / L3 | 0.43 / 0.40 / 0.44 V | 0.39 / 0.37 / 0.40 V | 0.45 / 0.43 / 0.48 V | 0.3 to 0.5 V |
-| CML-to-CMOS delay | 168 ps | 191 ps | 162 ps | 200 ps at ss_cold |
+| latch swings, L1 / L2 / L3 | 0.45 / 0.40 / 0.44 V | 0.43 / 0.37 / 0.41 V | 0.47 / 0.43 / 0.48 V | 0.3 to 0.5 V |
+| CML-to-CMOS delay | 140 ps | 166 ps | 132 ps | 200 ps at ss_cold |
 | ck and ckb cross error | 1.2 ps | 3.1 ps | 4.0 ps | 10 ps |
 | clock skew, middle to far slice | 4.4 ps | 4.4 ps | 4.5 ps | 10 ps |
 | conditioned PD width for a 50 ps pulse | 1.59 ns | 2.08 ns | 1.23 ns | 1 ns |
@@ -80,38 +80,38 @@ The first latch's tail, power-down switch and clock switches are placed ahead of
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | wrong decisions, 2 mV either side of the tap, six cycles, extracted | 0 | 0 | 0 |
-| first-latch regeneration time constant, extracted | 95.1 ps | 93.7 ps | 105.0 ps |
+| first-latch regeneration time constant, extracted | 75.4 ps | 73.8 ps | 84.4 ps |
 | bias current into the slice | 40.3 uA | 30.5 uA | 53.1 uA |
 
-These figures come from benches/slice_decision.sp, the slice alone fed from locfa_bias (its other 16 outputs into diode loads) with the clock through 50 ohm, run by `signoff run signoff/slice.toml` in the clean-clone run. The bias core is simulated as its schematic. The extracted time constant meets the plan's 100 ps at tt and 110 ps at every corner, and signoff/slice.toml holds it to at most 110 ps. At two crossings of the specification's ranges it misses that bound (Crossings of the specification's ranges). Magic's extraction of the slice holds 116 devices (92 transistors, 24 resistor segments) against 75 in the schematic. The converter benches simulate it as reduced by layout/reduce.py, which writes alike fingers once with a multiplier, joins each preamp load's seven rsil segments into one device, removes the resistor bodies that Magic extracts as loose nets and drops couplings under 0.1 fF. That leaves 75 transistors, 12 resistors and 300 capacitors, with 388 of the extraction's 446 fF. On the decision bench at tt the reduced netlist gives the first latch a time constant of 94.5 ps against 95.1 ps for Magic's whole extraction.
+These figures come from benches/slice_decision.sp, the slice alone fed from locfa_bias (its other 16 outputs into diode loads) with the clock through 50 ohm, run by `signoff run signoff/slice.toml` in the clean-clone run. The bias core is simulated as its schematic. The extracted time constant meets the plan's 100 ps at tt and 110 ps at every corner, and signoff/slice.toml holds it to at most 110 ps. It also meets that bound at the crossings of the specification's ranges, with 101.0 ps at worst (Crossings of the specification's ranges). Magic's extraction of the slice holds 119 devices (95 transistors, 24 resistor segments) against 75 in the schematic. The converter benches simulate it as reduced by layout/reduce.py, which writes alike fingers once with a multiplier, joins each preamp load's seven rsil segments into one device, removes the resistor bodies that Magic extracts as loose nets and drops couplings under 0.1 fF. That leaves 75 transistors, 12 resistors and 304 capacitors, with 396 of the extraction's 453 fF. On the decision bench at tt the reduced netlist gives the first latch a time constant of 75.1 ps against 75.4 ps for Magic's whole extraction.
 
 ## Crossings of the specification's ranges
 
-Each block's shortest bench was run once more at ff_hot_low (ff, 1.14 V, 105 C), ss_bcs_cold (ss devices with best-case resistors and capacitors, 1.14 V, -20 C) and ff_wcs_hot (ff devices with worst-case resistors and capacitors, 1.26 V, 105 C), outside CI. doc/crossings.md holds the table and the command. Every block works at every crossing, and every decision there was right. The first latch missed the slice's bound of 110 ps at ff_hot_low (125.6 ps) and ff_wcs_hot (115.2 ps) until its tail was made 1.6 times the others, which gives 100.9 and 92.1 ps there. At ff_hot_low the top comparator's input pair is out of saturation at balance and the preamp gain is 2.82, and at ff_wcs_hot the preamp bandwidth is 1.38 GHz. With an NMOS input pair whose input reaches 1.12 V on a 1.14 V supply, the gain and the saturation margin cannot both be met there, and the case stands in signoff/pending.
+Each block's shortest bench was run once more at ff_hot_low (ff, 1.14 V, 105 C), ss_bcs_cold (ss devices with best-case resistors and capacitors, 1.14 V, -20 C) and ff_wcs_hot (ff devices with worst-case resistors and capacitors, 1.26 V, 105 C), outside CI. doc/crossings.md holds the table and the command. Every block works at every crossing, and every decision there was right. The first latch missed the slice's bound of 110 ps at ff_hot_low (125.6 ps) and ff_wcs_hot (115.2 ps) until its tail was made 1.6 times the others, which gives 101.0 and 92.1 ps there. At ff_hot_low the top comparator's input pair is out of saturation at balance and the preamp gain is 2.82, and at ff_wcs_hot the preamp bandwidth is 1.38 GHz. With an NMOS input pair whose input reaches 1.12 V on a 1.14 V supply, the gain and the saturation margin cannot both be met there, and the case stands in signoff/pending.
 
 ## Run time
 
-The converter benches integrate with gear at a 50 ps largest step, because trapezoidal integration stopped runs of the extracted slice at every corner (Design failures, "Trapezoidal ringing on the extracted slice"). In the clean-clone run the benches took these run times, each run's from its deck's start to its last output, summed over its runs:
+The converter benches integrate with gear at a 50 ps largest step, because trapezoidal integration stopped runs of the extracted slice at every corner (Design failures, "Trapezoidal ringing on the extracted slice"). In the clean-clone run the benches took these run times, summed over their runs:
 
 | Bench | Runs | Run-minutes | Longest run |
 |---|---|---|---|
-| ripple (three ngspice processes in each run) | 6 | 100.8 | 18.1 min |
-| ramp | 3 | 57.8 | 20.5 min |
-| wakeup | 3 | 43.6 | 14.9 min |
-| model (up to three processes in each run: two halves of the transistor ramp and 37 block runs) | 3 | 25.1 | 8.4 min |
-| offset | 40 | 25.0 | 0.9 min |
-| power | 1 | 5.2 | 5.2 min |
-| startup | 3 | 5.3 | 1.9 min |
-| flow | 1 | 2.5 | 2.5 min |
-| pd | 1 | 1.4 | 1.4 min |
-| logic | 1 | 0.5 | 0.5 min |
-| planted fault kelvin_sense_misplaced (model at three corners) | 3 | 12.2 | 4.1 min |
-| planted fault startup_disconnected (startup at three corners) | 3 | 3.3 | 1.1 min |
-| planted fault majority_bypassed (logic) | 1 | 0.3 | 0.3 min |
-| signoff/slice.toml (DRC, LVS, extraction, decision bench, fault) | 3 decision runs | at most 1 | 46 s for the whole configuration |
-| whole `.ci/run` | | 46.6 minutes on 8 cores | |
+| ripple (three ngspice processes in each run) | 6 | 81.2 | 14.9 min |
+| ramp | 3 | 48.9 | 18.2 min |
+| wakeup | 3 | 30.0 | 10.4 min |
+| model (up to three processes in each run: two halves of the transistor ramp and 37 block runs) | 3 | 16.3 | 5.6 min |
+| offset | 40 | 24.1 | 0.8 min |
+| power | 1 | 3.7 | 3.7 min |
+| startup | 3 | 3.3 | 1.1 min |
+| flow | 1 | 1.8 | 1.8 min |
+| pd | 1 | 1.0 | 1.0 min |
+| logic | 1 | 0.4 | 0.4 min |
+| planted fault kelvin_sense_misplaced (model at three corners) | 3 | 9.6 | 3.3 min |
+| planted fault startup_disconnected (startup at three corners) | 3 | 2.6 | 0.9 min |
+| planted fault majority_bypassed (logic) | 1 | 0.2 | 0.2 min |
+| signoff/slice.toml (DRC, LVS, extraction, decision bench, fault) | 3 decision runs | under 1 | about 25 s for the whole configuration |
+| whole `.ci/run` | | 36.6 minutes on 8 cores | |
 
-The run-minutes add up to 283, and at most 284 with the slice's configuration, within the 360 allowed, and the ripple bench's to 101, within its 150. Each ripple and model run counts once although it keeps up to three processes busy, and every run is counted at the wall time that it took on a machine that held more ngspice processes than cores. The machine's own count over the whole `.ci/run` was 309 CPU-minutes busy and 59 idle. The offset bench now searches 40 mV in 8 steps of its bisection (to 156 uV) instead of 80 mV in 10 (to 78 uV), 94 ns of simulated time per seed instead of 114. Its two seeds that were run both ways moved by 39 uV (tt, seeds 1 and 2). The model bench reports its own CPU time: 11.8, 12.8 and 12.2 CPU-minutes at tt, ss_cold and ff_hot, of which its transistor ramp took 9.1, 9.0 and 9.5.
+The run-minutes add up to 223, and to at most 224 with the slice's configuration, within the 360 allowed, and the ripple bench's to 81, within its 150. Each ripple and model run counts once although it keeps up to three processes busy, and every run is counted at the wall time from the first file that it wrote to its last, on a machine that held more ngspice processes than cores. The machine's own CPU count over the whole `.ci/run` was not recorded for this run. The model bench reports its own CPU time: 7.7, 8.3 and 8.0 CPU-minutes at tt, ss_cold and ff_hot, of which its transistor ramp took 6.0, 6.0 and 6.4. The offset bench searches 40 mV in 8 steps of its bisection (to 156 uV), 94 ns of simulated time per seed.
 
 ## Using it
 
@@ -121,7 +121,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Ma
 |---|---|
 | `make ramp` | installs the Python packages, builds the encoder library, runs the ramp at tt (about 15 minutes of one core, with its progress every 16 ns of simulated time), prints each judged code against VIN and writes `build/ramp_tt.png` |
 | `make ramp-plot` | writes the committed plot `doc/ramp_tt.png` from the last ramp run, running the ramp first if there is none |
-| `make calibration` | compares the ripple bench's threshold estimator with DC bisections of all 17 comparators at tt, on both ripple seeds, outside CI (about 280 CPU-minutes with trapezoidal integration, more with gear) |
+| `make calibration` | compares the ripple bench's threshold estimator with DC bisections of comparators 0, 2, 5, 8, 11, 14 and 16 on both ripple seeds at tt, ss_cold and ff_hot, outside CI (about 220 CPU-minutes, 50 minutes with five runs at once) |
 | `make crossings` | runs each block's bench at the locked corners and three crossings of the specification's ranges, outside CI (doc/crossings.md) |
 | `make test` | installs the Python packages, builds the encoder library, runs the logic benches and the tests of the measurement code |
 | `make layout` | draws the slice with Magic in batch, writes build/layout/locfa_slice.gds and the three-slice stack, extracts the slice and writes the reduced netlist build/layout/locfa_slice.sim.spice |

@@ -22,12 +22,12 @@ The decision bench (benches/slice_decision.sp) simulates Magic's whole extractio
 
 ## Results
 
-Figures are listed by corner in the order tt, ss_cold, ff_hot, ff_hot_low, ss_bcs_cold, ff_wcs_hot. The decision and slice rows are from runs of `make crossings` on the slice with its first latch resized (see First latch), the bias, clock and PD rows from the same command before that change. Those three blocks did not change with it, and benches/bias_block.sp loads the bias core with stand-in slice legs that do not include the slice's tails.
+Figures are listed by corner in the order tt, ss_cold, ff_hot, ff_hot_low, ss_bcs_cold, ff_wcs_hot. The decision and slice rows are from runs of `make crossings` on the slice as it is now, with its first latch and CML-to-CMOS tail resized (see First latch), the bias, clock and PD rows from the same command before those changes. Those three blocks did not change with it, and benches/bias_block.sp loads the bias core with stand-in slice legs that do not include the slice's tails.
 
 | Figure | Source | tt | ss_cold | ff_hot | ff_hot_low | ss_bcs_cold | ff_wcs_hot | Bound |
 |---|---|---|---|---|---|---|---|---|
 | wrong decisions, 2 mV either side of the tap, six cycles | decision, extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| first-latch regeneration time constant | decision, extracted | 75.4 ps | 73.8 ps | 84.4 ps | 100.9 ps | 66.5 ps | 92.1 ps | 110 ps (slice row) |
+| first-latch regeneration time constant | decision, extracted | 75.4 ps | 73.8 ps | 84.4 ps | 101.0 ps | 66.5 ps | 92.1 ps | 110 ps (slice row) |
 | bias current into the slice | decision | 40.3 uA | 30.5 uA | 53.1 uA | 46.6 uA | 41.0 uA | 40.8 uA | |
 | far slice's tail within 2%, after PD release or supply ramp | bias_block | 12.2 ns | 13.7 ns | 11.2 ns | 7.4 ns | 10.1 ns | 14.2 ns | 20 ns (specification) |
 | far slice's bias current | bias_block | 42.1 uA | 32.0 uA | 55.6 uA | 49.0 uA | 44.1 uA | 42.1 uA | |
@@ -53,8 +53,8 @@ The slice bench (schematic) at the same corners, with the tap at 0.80, 0.96 and 
 | same with 20 mV of input, top tap | +58 mV | +95 mV | -16 mV | -96 mV | +124 mV | -43 mV | |
 | first-latch swing | 0.45 V | 0.43 V | 0.47 V | 0.41 V | 0.43 V | 0.47 V | 0.3 to 0.5 V |
 | second- and third-latch swings | 0.40 / 0.44 V | 0.37 / 0.41 V | 0.43 / 0.48 V | 0.37 / 0.41 V | 0.37 / 0.41 V | 0.43 / 0.48 V | 0.3 to 0.5 V |
-| CML-to-CMOS delay | 170 ps | 193 ps | 164 ps | 178 ps | 178 ps | 186 ps | 200 ps at ss_cold |
-| first-latch time constant, schematic | 62.1 ps | 58.5 ps | 73.3 ps | 86.7 ps | 53.6 ps | 79.1 ps | 110 ps |
+| CML-to-CMOS delay | 140 ps | 166 ps | 132 ps | 145 ps | 158 ps | 147 ps | 200 ps at ss_cold |
+| first-latch time constant, schematic | 62.2 ps | 58.6 ps | 73.3 ps | 86.8 ps | 53.6 ps | 79.2 ps | 110 ps |
 
 ## First latch
 
@@ -69,9 +69,9 @@ The first three attempts edited the extracted netlist in place, with the extract
 | 2. tail 30% wider, loads 12 / 1.3 um | 82.2 ps | 93.7 ps | 113.3 ps | 101.1 ps | 39 uA per slice at tt |
 | 3. cross pair 40% wider (9.8 um) | 95.5 ps | 104.5 ps | 123.0 ps | 115.8 ps | 9 fF more on each output |
 | 4. attempts 2 and 3 together | 81.7 ps | 91.6 ps | 108.6 ps | 100.1 ps | as attempt 2 |
-| 5. drawn: tail 1.6 times (23.2 um), PD foot 19.2 um, cross pair 9.8 um, loads 7.5 um | 75.4 ps | 84.4 ps | 100.9 ps | 92.1 ps | 87 uA per slice at tt |
+| 5. drawn: tail 1.6 times (23.2 um), PD foot 19.2 um, cross pair 9.8 um, loads 7.5 um | 75.4 ps | 84.4 ps | 101.0 ps | 92.1 ps | 87 uA per slice at tt |
 
-More current through the same cross pair lowers its gm/Id (11.0 to 10.2 /V at ff_hot_low in attempt 2), so the tail alone buys little, and a wider pair alone adds as much capacitance as gm. Together they hold gm/Id while the current rises. Drawn and extracted, attempt 4 gave 116.8 ps at ff_hot_low against 108.6 ps on the edited netlist. The extracted wiring on each output grew by only 0.7 fF, and the rest of that difference was not traced. The drawn slice therefore takes the tail to 1.6 times and scales its power-down foot with it, which alone took ff_hot_low from 100.9 to 95.0 ps with 8 um loads, and the loads to 7.5 um keep the swing below 0.5 V. The slice draws 1.66 mA from AVDD at tt with the tap at 0.96 V in the slice bench, against 1.58 mA before, and the first-latch swing stays between 0.41 and 0.47 V.
+More current through the same cross pair lowers its gm/Id (11.0 to 10.2 /V at ff_hot_low in attempt 2), so the tail alone buys little, and a wider pair alone adds as much capacitance as gm. Together they hold gm/Id while the current rises. Drawn and extracted, attempt 4 gave 116.8 ps at ff_hot_low against 108.6 ps on the edited netlist. The extracted wiring on each output grew by only 0.7 fF, and the rest of that difference was not traced. The drawn slice therefore takes the tail to 1.6 times and scales its power-down foot with it, which alone took ff_hot_low from 100.9 to 95.0 ps with 8 um loads, and the loads to 7.5 um keep the swing below 0.5 V. With the CML-to-CMOS tail widened afterwards (Design failures, "Missed decision at ss_cold after the first latch's resize"), the slice draws 1.69 mA from AVDD at tt with the tap at 0.96 V in the slice bench, against 1.58 mA before both changes, and the first-latch swing stays between 0.41 and 0.47 V.
 
 ## Preamp budgets
 

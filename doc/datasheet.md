@@ -47,7 +47,7 @@ The benches run three corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, res
 
 ## Electrical characteristics
 
-Every figure names its source: extracted (the converter with its comparator slices extracted from the layout, the bias core, clock block and PD conditioner as schematics), schematic, model, RTL or routed encoder. "Clean-clone run" is the CI run of commit 94cd06f described in the README. Min and max are over the three corners unless the row says otherwise, and typ is tt.
+Every figure names its source: extracted (the converter with its comparator slices extracted from the layout, the bias core, clock block and PD conditioner as schematics), schematic, model, RTL or routed encoder. "Clean-clone run" is the CI run of commit 651153d described in the README. Min and max are over the three corners unless the row says otherwise, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source and run |
 |---|---|---|---|---|---|---|
@@ -55,28 +55,28 @@ Every figure names its source: extracted (the converter with its comparator slic
 | sampling rate | | | 500 | | MS/s | |
 | latency | rising ck edge to CODE | | 2.5 | | cycles | RTL and every converter bench |
 | missing codes and flags, reversals | 128-cycle ramp, 0.78 to 1.14 V | | 0 | 0 | | extracted, clean-clone run |
-| distance of a code from its ideal bin | same ramp | 0.014 | 0.046 | 0.112 | LSB | extracted, clean-clone run |
-| comparator offset sigma | 40 mismatch seeds, DC bisection | | 2.99 | | mV | extracted, clean-clone run, tt |
-| threshold shift under supply ripple | 50 mVpp, 250 MHz square wave on AVDD, either alignment, 2 mismatch seeds, encoder current proxy on DVDD | 0.97 | 1.75 | 1.75 | mV | extracted, clean-clone run |
-| wake-up time | PD released to DATA_VALID high, codes within 1 LSB after it | 32.4 | | 34.7 | ns | extracted, clean-clone run |
-| active power | AVDD, REFT and REFB, near mid-scale | | 16.9 | | mW | extracted, clean-clone run, tt |
-| power-down current | AVDD, clock and VIN running | | | 5.67 | uA | extracted, clean-clone run, ff_hot |
-| bias start-up | far slice's tail within 2%, after PD release or supply ramp | 11.6 | | 13.9 | ns | schematic, clean-clone run |
-| first-latch regeneration time constant | slice alone, fed from the bias core | 93.7 | 95.1 | 105.0 | ps | Magic's extraction, clean-clone run of signoff/slice.toml |
-| input-referred noise | preamp and first latch, .noise (estimate) | 152 | 181 | 236 | uV rms | extracted, model bench, clean-clone run |
-| DNL, INL | 200 offset draws of 1.86 mV sigma, worst draw | | | 0.43, 0.35 | LSB | model, `make model-record` on the clean-clone run's tt parameters |
-| SNDR | near-Nyquist sine 0.5 dB below full scale, worst of 20 offset draws | 24.55 | 24.62 | 24.64 | dB | model, clean-clone run |
+| distance of a code from its ideal bin | same ramp | 0.008 | 0.070 | 0.176 | LSB | extracted, clean-clone run |
+| comparator offset sigma | 40 mismatch seeds, DC bisection | | 2.19 | | mV | extracted, clean-clone run, tt |
+| threshold shift under supply ripple | 50 mVpp, 250 MHz square wave on AVDD, either alignment, 2 mismatch seeds, encoder current proxy on DVDD | 1.49 | 1.84 | 2.21 | mV | extracted, clean-clone run |
+| wake-up time | PD released to DATA_VALID high, codes within 1 LSB after it | 32.4 | 34.6 | 34.8 | ns | extracted, clean-clone run |
+| active power | AVDD, REFT and REFB, near mid-scale | | 18.9 | | mW | extracted, clean-clone run, tt |
+| power-down current | AVDD, clock and VIN running | | | 5.55 | uA | extracted, clean-clone run, ff_hot |
+| bias start-up | far slice's tail within 2%, after PD release or supply ramp | 11.6 | 12.2 | 13.7 | ns | schematic, clean-clone run |
+| first-latch regeneration time constant | slice alone, fed from the bias core | 73.8 | 75.4 | 84.4 | ps | Magic's extraction, clean-clone run of signoff/slice.toml |
+| input-referred noise | preamp and first latch, .noise (estimate) | 155 | 184 | 240 | uV rms | extracted, model bench, clean-clone run |
+| DNL, INL | 200 offset draws of 1.91 mV sigma, worst draw | | | 0.44, 0.36 | LSB | model, `make model-record` on the clean-clone run's tt parameters |
+| SNDR | near-Nyquist sine 0.5 dB below full scale, worst of 20 offset draws | 24.45 | 24.56 | 24.60 | dB | model, clean-clone run |
 | SNDR | 246 MHz sine 0.5 dB below full scale, 128 samples, no mismatch | | 24.1 | | dB | extracted, the sine bench at tt (`make sine`) |
 | aperture delay | against the ck crossing at the slices | | -235 | | ps | extracted, the sine bench at tt (`make sine`) |
-| errors above 1 LSB | per sample, near-Nyquist sine, every unresolved decision counted | 1.6e-8 | 1.8e-8 | 4.7e-8 | | model, clean-clone run |
-| model against the transistor ramp | threshold distance, both parities | 0.035 | 0.035 | 0.109 | LSB | model against extracted, clean-clone run |
+| errors above 1 LSB | per sample, near-Nyquist sine, every unresolved decision counted | 1.2e-9 | 1.4e-9 | 6.5e-9 | | model, clean-clone run |
+| model against the transistor ramp | threshold distance, both parities | 0.076 | 0.076 | 0.125 | LSB | model against extracted, clean-clone run |
 | encoder DVDD power | random input, typical library | | 1.98 | | mW | routed encoder, clean-clone run |
 | encoder switched charge | per ckd cycle, the same | | 3.29 | | pC | routed encoder, clean-clone run |
 | encoder setup and hold slack | slow and fast libraries, 5% derate | 0.104, 0.102 | | | ns | routed encoder, clean-clone run |
 
 The encoder runs in the converter benches as a digital co-simulation that draws no current. Its DVDD charge is present in the ripple bench only, through a proxy of kit devices clocked by ckd and sized to the routed encoder's 3.29 pC per cycle (3.30, 3.37 and 3.19 pC at tt, ss and ff on benches/encoder_proxy.sp). The ripple figure above is taken with that proxy, not with the encoder's own transistors.
 
-The model's offset sigma comes from static draws of the preamp and the first latch's track stage, and reads 1.86 mV where the offset bench reads 2.99 mV. With 3 mV the model gives an SNDR of 23.6 dB at worst and DNL and INL of 0.65 and 0.56 LSB at worst over 20 draws (Behavioural model). The model's SNDR holds no dynamic error at the input's full slew, where the transistor run of the extracted converter reads 24.1 dB against 25.1 dB for ideal codes of the same samples, so both figures are given. The error rate misses the specification's stretch row of 1e-12 at every corner (Behavioural model).
+The model's offset sigma comes from static draws of the preamp and the first latch's track stage, and reads 1.91 mV where the offset bench reads 2.19 mV. With 2.19 mV the model gives DNL and INL of 0.50 and 0.41 LSB at worst over 200 draws (Behavioural model). The model's SNDR holds no dynamic error at the input's full slew, where the transistor run of the extracted converter reads 24.1 dB against 25.1 dB for ideal codes of the same samples, so both figures are given. The error rate misses the specification's stretch row of 1e-12 at every corner (Behavioural model).
 
 ## Encoder
 

@@ -242,7 +242,7 @@ With the DVDD current proxy of the encoder in the ripple deck, a clean-clone run
 
 ## First latch slow at ff, 1.14 V and 105 C
 
-Run at the crossings of the specification's ranges, the first latch of the extracted slice regenerated with 125.6 ps at ff_hot_low (ff, 1.14 V, 105 C) and 115.2 ps at ff_wcs_hot (ff, 1.26 V, 105 C, worst-case resistors and capacitors), above the slice's 110 ps, while every decision stayed right. The bias core delivers 12% less current at 1.14 V than at 1.26 V, so the L1 tail fell from 153 to 134 uA and the cross pair's gm R from 2.32 to 2.13, with about 41 fF on each output. Longer loads alone, a 30% larger tail alone and a 40% wider cross pair alone left 113.5, 113.3 and 123.0 ps at ff_hot_low, because more current through the same pair lowers its gm/Id and a wider pair adds its own capacitance. The L1 tail is now 1.6 times the L2 and L3 tails (23.2 um) with its power-down foot scaled to match, the cross pair 9.8 um wide and the loads 7.5 um long, which gives 100.9 ps at ff_hot_low and 92.1 ps at ff_wcs_hot for about 1.8 mW more over the 17 slices (Crossings).
+Run at the crossings of the specification's ranges, the first latch of the extracted slice regenerated with 125.6 ps at ff_hot_low (ff, 1.14 V, 105 C) and 115.2 ps at ff_wcs_hot (ff, 1.26 V, 105 C, worst-case resistors and capacitors), above the slice's 110 ps, while every decision stayed right. The bias core delivers 12% less current at 1.14 V than at 1.26 V, so the L1 tail fell from 153 to 134 uA and the cross pair's gm R from 2.32 to 2.13, with about 41 fF on each output. Longer loads alone, a 30% larger tail alone and a 40% wider cross pair alone left 113.5, 113.3 and 123.0 ps at ff_hot_low, because more current through the same pair lowers its gm/Id and a wider pair adds its own capacitance. The L1 tail is now 1.6 times the L2 and L3 tails (23.2 um) with its power-down foot scaled to match, the cross pair 9.8 um wide and the loads 7.5 um long, which gives 101.0 ps at ff_hot_low and 92.1 ps at ff_wcs_hot (Crossings). Active power at tt rose from 16.9 to 18.4 mW in the clean-clone runs of commits 94cd06f and c82ce92.
 
 ## Model block deck after the first latch's resize
 
@@ -250,4 +250,4 @@ With the larger first latch, the model's block deck stopped at ff_hot. L1 starte
 
 ## Missed decision at ss_cold after the first latch's resize
 
-The first clean-clone run with the resized first latch (commit c82ce92) failed the ripple row at ss_cold, seed 1, with 7.31 mV. Comparator 4 read 7.5 mV apart on its clean even and odd edges, because one odd sample 1.2 mV above its threshold came out 0 while its first latch had regenerated to 1. Run again with the slice's internal nodes saved, L2 and L3 took the right value, but the CML-to-CMOS output fell only to 0.40 V by the rising ck edge and then stalled there while the edge disturbed L3, so dec rose too late and the hold latch, open only while ck is high, let its keeper pull held back to 0. The slice before the resize, run on the same deck, had dec at 0.9 V 0.1 ns after the same edge, so the capture there had little margin too. The CML-to-CMOS tail is now 4.7 um (36 uA at tt, its power-down foot scaled to match). On the first netlist with only that tail widened, the same sample reaches held = 0.97 V when ck falls, and on the drawn slice the ripple bench at ss_cold reads 1.78 and 2.21 mV on the two seeds with no bracket falling back.
+The first clean-clone run with the resized first latch (commit c82ce92) failed the ripple row at ss_cold, seed 1, with 7.31 mV. Comparator 4 read 7.5 mV apart on its clean even and odd edges, because one odd sample 1.2 mV above its threshold came out 0 while its first latch had regenerated to 1. Run again with the slice's internal nodes saved, L2 and L3 took the right value, but the CML-to-CMOS output fell only to 0.40 V by the rising ck edge and then stalled there while the edge disturbed L3, so dec rose too late and the hold latch, open only while ck is high, let its keeper pull held back to 0. The slice before the resize, run on the same deck, had dec at 0.9 V 0.1 ns after the same edge, so the capture there had little margin too. The CML-to-CMOS tail is now 4.7 um (36 uA at tt, its power-down foot scaled to match), which took active power at tt to 18.9 mW (clean-clone run of commit 651153d). On the first netlist with only that tail widened, the same sample reaches held = 0.97 V when ck falls, and on the drawn slice the ripple bench at ss_cold reads 1.78 and 2.21 mV on the two seeds with no bracket falling back.

@@ -37,41 +37,43 @@ The resolution level of 20 mV is set in the model rather than measured. A search
 
 The model bench runs the ripple bench's clean ramp without mismatch and without the encoder's current proxy, at its slope of 5.6 mV per sample, in two halves side by side (VIN from 0.78 to 0.99 V for comparators 0 to 8 and from 0.93 to 1.14 V for comparators 9 to 16, each after the deck's lead-in). It reads every comparator's threshold on even and odd sampling edges with the ripple bench's estimator and prints the largest distance from the model's thresholds as model.threshold_error_lsb.
 
-The model bench at the three corners in the clean-clone run of commit 94cd06f (see the README), with the slice extracted:
+The model bench at the three corners in the clean-clone run of commit 651153d (see the README), with the slice extracted:
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| model against the ramp's thresholds | 0.035 LSB | 0.050 LSB | 0.109 LSB | at most 0.15 LSB |
-| errors above 1 LSB per sample, near-Nyquist sine | 1.8e-8 | 1.6e-8 | 4.7e-8 | at most 1e-12, stretch |
-| unresolved input window | 2.0e-10 V | 1.8e-10 V | 5.4e-10 V | |
-| SNDR, worst of 20 offset draws (median) | 24.6 (25.2) dB | 24.6 (25.3) dB | 24.6 (25.2) dB | at least 23 dB, stretch |
-| DNL and INL, worst of 20 offset draws | 0.40 and 0.35 LSB | 0.39 and 0.35 LSB | 0.41 and 0.36 LSB | |
-| offset sigma, static, 32 draws | 1.86 mV | 1.83 mV | 1.90 mV | |
-| input-referred noise, estimate | 181 uV | 152 uV | 236 uV | |
-| preamp gain and bandwidth | 3.22, 1.45 GHz | 3.47, 1.44 GHz | 2.92, 1.42 GHz | |
-| tau of L1, L2, L3 | 92.9, 122.6, 75.6 ps | 90.5, 123.2, 77.4 ps | 102.9, 129.0, 79.7 ps | |
-| gain into L1, L2, L3 | 1.83, 0.64, 0.51 | 1.60, 0.67, 0.49 | 2.21, 0.72, 0.61 | |
+| model against the ramp's thresholds | 0.076 LSB | 0.094 LSB | 0.125 LSB | at most 0.15 LSB |
+| errors above 1 LSB per sample, near-Nyquist sine | 1.4e-9 | 1.2e-9 | 6.5e-9 | at most 1e-12, stretch |
+| unresolved input window | 1.6e-11 V | 1.3e-11 V | 7.4e-11 V | |
+| SNDR, worst of 20 offset draws (median) | 24.6 (25.2) dB | 24.6 (25.2) dB | 24.5 (25.2) dB | at least 23 dB, stretch |
+| DNL and INL, worst of 20 offset draws | 0.41 and 0.36 LSB | 0.40 and 0.35 LSB | 0.44 and 0.39 LSB | |
+| offset sigma, static, 32 draws | 1.91 mV | 1.84 mV | 2.04 mV | |
+| input-referred noise, estimate | 184 uV | 155 uV | 240 uV | |
+| preamp gain and bandwidth | 3.22, 1.43 GHz | 3.47, 1.42 GHz | 2.92, 1.41 GHz | |
+| tau of L1, L2, L3 | 74.3, 122.7, 76.8 ps | 72.1, 123.4, 77.4 ps | 84.1, 129.0, 79.1 ps | |
+| gain into L1, L2, L3 | 1.78, 0.56, 0.52 | 1.59, 0.55, 0.49 | 2.11, 0.63, 0.60 | |
 | clock skew, middle to far slice | 4.44 ps | 4.42 ps | 4.45 ps | |
-| largest shift of one slice on the ramp | 1.38 mV | 1.42 mV | 1.52 mV | |
+| largest shift of one slice on the ramp | 2.09 mV | 2.05 mV | 2.02 mV | |
 
 With the majority correction or without it the error rates are the same. The Monte Carlo part of the figure, 4096 samples for each of 20 draws, found no error above 1 LSB either way, and the unresolved part is the same for both.
 
-Without the shift term the model of the taps alone would miss the ramp by up to 0.147 LSB at ff_hot. The shift of one slice accounts for 0.9 to 1.5 mV of the ramp's 1.1 to 2.9 mV there, and the rest, up to 2.2 mV at the bottom of the range, belongs to the whole converter and was not traced (Design failures, "A static model behind the ramp's thresholds").
+In the clean-clone run of commit 94cd06f, before the first latch's resize, the model of the taps alone would have missed the ramp by up to 0.147 LSB at ff_hot without the shift term. The shift of one slice accounted for 0.9 to 1.5 mV of the ramp's 1.1 to 2.9 mV there, and the rest, up to 2.2 mV at the bottom of the range, belonged to the whole converter and was not traced (Design failures, "A static model behind the ramp's thresholds").
 
-The model builds its thresholds from the ladder as drawn, not from the converter's own taps, so that a wiring slip in the core shows as disagreement. The planted fault kelvin_sense_misplaced joins REFB_S to the first ladder node instead of tap 0. The reference loop then holds that node at 0.80 V and pulls the lower taps down by up to 9.7 mV, which every conversion row passes and the model bench reads as 0.43 to 0.55 LSB at the three corners in the clean-clone run.
+The model builds its thresholds from the ladder as drawn, not from the converter's own taps, so that a wiring slip in the core shows as disagreement. The planted fault kelvin_sense_misplaced joins REFB_S to the first ladder node instead of tap 0. The reference loop then holds that node at 0.80 V and pulls the lower taps down by up to 9.7 mV, which every conversion row passes and the model bench reads as 0.42 to 0.60 LSB at the three corners in the clean-clone run.
 
 ## Metastability
 
-The error rate misses the stretch row by four orders of magnitude at every corner. Three attempts were made at tt, outside CI, each with the block deck (benches/model_slice.sp) on the netlist of a model bench run with the extracted slice. The edited netlists and the hold-latch deck were scratch copies and are not kept.
+The error rate misses the stretch row by three orders of magnitude at every corner, with 1.4e-9, 1.2e-9 and 6.5e-9 at tt, ss_cold and ff_hot. Before the first latch was resized for the crossings it read 1.8e-8, 1.6e-8 and 4.7e-8 (clean-clone run of commit 94cd06f), and three attempts were made at tt on that slice, outside CI, each with the block deck (benches/model_slice.sp) on the netlist of a model bench run with the extracted slice. The edited netlists and the hold-latch deck were scratch copies and are not kept.
 
-| Attempt | What was run | Error rate at tt |
+| Attempt, slice before the first latch's resize | What was run | Error rate at tt |
 |---|---|---|
-| none, as the model bench prints it | | 1.8e-8 |
+| none, as the model bench printed it | | 1.8e-8 |
 | 1. resolution level measured | a search of the block deck found that L3 starting at 5.9 mV still gives a right t at the earliest capture edge, against the model's 20 mV | 5.3e-9 |
 | 2. the hold latch's regeneration counted | held started either side of its balance point with ck low. A difference grows 3.9 times from 0.1 to 0.4 ns, a time constant of 219 ps. The encoder captures at most 0.53 ns after the hold latch closes (ckd 0.12 to 0.21 ns behind ck, clock tree 0.17 to 0.40 ns, less a setup time of 0.08 ns at the fast library), so the window narrows by at most 11 times. | 4.8e-10 with attempt 1 |
-| 3. faster L1 and L2 | both tails, their clock and PD switches doubled and their loads halved to keep the swing. tau1 fell from 92.9 to 72.5 ps and tau2 from 122.6 to 109.1 ps, gains 1.53, 0.73 and 0.47. The 17 slices would draw about 4.9 mW more (240 uA each from 1.2 V, not simulated), 21.8 mW against the limit of 22 mW. | 3.7e-10 alone, 9.8e-12 with attempts 1 and 2 |
+| 3. faster L1 and L2 | both tails, their clock and PD switches doubled and their loads halved to keep the swing. tau1 fell from 92.9 to 72.5 ps and tau2 from 122.6 to 109.1 ps, gains 1.53, 0.73 and 0.47. The 17 slices would draw about 4.9 mW more (240 uA each from 1.2 V, not simulated). | 3.7e-10 alone, 9.8e-12 with attempts 1 and 2 |
 
-With L2 alone doubled, tau2 fell only to 108.3 ps. The deck flagged the L2 runs of this attempt for starts of 15 and 20 mV, above its small-signal limit of 10 mV, but its two starts gave the same tau within 0.1%. A CML latch regenerates with tau = C / (gm - 1/R), and with the swing I R held near 0.4 V by the latch budget, more tail current raises gm and 1/R alike. Reaching 1e-12 at tt with the model's 20 mV would need 1/tau1 + 1/tau2 to rise from 18.9 to 28.7 per ns. The plan counted 2.6 ns of regeneration, but L3's half cycle goes to the CML-to-CMOS stage and the hold latch, so only L1 and L2 regenerate for a full half cycle each. The row is therefore out of reach in this architecture within the power limit, and it stays on the pending list with the printed figures and 9.8e-12 at tt as the best of the attempts.
+The resize that the crossings needed is close to the L1 half of attempt 3. It took tau1 at tt to 74.3 ps and the printed rate to 1.4e-9. With L2 alone doubled in attempt 3, tau2 fell only to 108.3 ps. The deck flagged the L2 runs of that attempt for starts of 15 and 20 mV, above its small-signal limit of 10 mV, but its two starts gave the same tau within 0.1%.
+
+A CML latch regenerates with tau = C / (gm - 1/R), and with the swing I R held near 0.4 V by the latch budget, more tail current raises gm and 1/R alike. The plan counted 2.6 ns of regeneration, but L3's half cycle goes to the CML-to-CMOS stage and the hold latch, so only L1 and L2 regenerate for a full half cycle each. From 1.4e-9 at tt, 1e-12 with the model's 20 mV needs 1/tau1 + 1/tau2 to rise from 21.6 to about 28.9 per ns. Attempts 1 and 2 would divide the rate by about 40, to about 4e-11, and the L2 half of attempt 3 by about 3 more, for about 2.4 mW, which brings the active power from 18.9 mW to about 21.3 mW against the limit of 22 mW. These three factors on the present slice are estimates from the attempts on the earlier slice and were not simulated. They leave the rate about ten times above the row. The row is therefore out of reach in this architecture within the power limit, and it stays on the pending list with the printed figures.
 
 ## Long records
 
@@ -79,11 +81,11 @@ With L2 alone doubled, tau2 fell only to 108.3 ps. The deck flagged the L2 runs 
 
 | Figure | With the correction | Without |
 |---|---|---|
-| DNL, median and worst of 200 offset draws | 0.26 and 0.43 LSB | 0.26 and 0.43 LSB |
-| INL, median and worst of 200 offset draws | 0.19 and 0.35 LSB | 0.19 and 0.35 LSB |
-| SNDR, 65536-point sine, one draw | 25.46 dB | |
+| DNL, median and worst of 200 offset draws | 0.27 and 0.44 LSB | 0.27 and 0.44 LSB |
+| INL, median and worst of 200 offset draws | 0.20 and 0.36 LSB | 0.20 and 0.36 LSB |
+| SNDR, 65536-point sine, one draw | 25.45 dB | |
 
-The offsets of 1.86 mV sigma never swap two thresholds, so the correction changes nothing here. With the offset bench's 3 mV in place of the static draws' figure, the model bench's 20 draws at tt give an SNDR of 23.6 dB at worst and 24.8 dB at the median, and DNL and INL of 0.65 and 0.56 LSB at worst (model, tt parameters above, run here with the sigma replaced).
+The offsets of 1.91 mV sigma never swap two thresholds, so the correction changes nothing here. With the offset bench's 2.19 mV in place of the static draws' figure, the same record gives DNL and INL of 0.50 and 0.41 LSB at worst and 0.31 and 0.23 LSB at the median over 200 draws (model, tt parameters above, run with the sigma replaced).
 
 ![model linearity and spectrum](model_tt.png)
 

@@ -77,7 +77,7 @@ doc-plots: $(MODEL_RUN)/parameters.json
 		--title "wake-up, extracted slice, tt"
 
 # threshold estimator against dc bisections of seven comparators of both ripple
-# seeds at tt, ss_cold and ff_hot, outside CI: about 220 CPU-minutes, 50 minutes
+# seeds at tt, ss_cold and ff_hot, outside CI: about 240 CPU-minutes, 50 minutes
 # with five runs at once
 calibration: deps cosim layout
 	$(PYTHON) -m locfa.watch --prefix calibration --log $(CALIBRATION_RUN)/tt_sample_1/command.log \

@@ -23,7 +23,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - Thresholds read from L1's output at the sampling edge miss the cross-coupled pair's offset, so a comparator of 5.3 mV sigma can read 3 to 5 mV.
      - serious
      - Offset from a DC bisection of VIN on t[k]. Ramp thresholds from the decision flip, refined a fixed time into regeneration and never moved outside the decision's bracket.
-     - Offset bench (bisection on the decision), 2.19 mV sigma over 40 seeds at tt in the clean-clone run (4.01 mV before the slice's first resize, 2.99 mV before its first latch's second). The ramp estimator times the first latch's regeneration through two levels, which leaves out the cross-coupled pair's own offset (test ``test_imbalance_ignores_the_cross_pair_offset``), and falls back to the bracket's middle when the latch disagrees with the decision (``test_latch_zero_outside_the_bracket_falls_back_and_is_counted``). ``make calibration`` compares it with DC bisections of seven comparators of both ripple seeds at tt, ss_cold and ff_hot (see Threshold calibration). Not yet: the calibration at ss_cold, where the bisection deck's read times fail, and on the slice as it is now.
+     - Offset bench (bisection on the decision), 2.19 mV sigma over 40 seeds at tt in the clean-clone run (4.01 mV before the slice's first resize, 2.99 mV before its first latch's second). The ramp estimator times the first latch's regeneration through two levels, which leaves out the cross-coupled pair's own offset (test ``test_imbalance_ignores_the_cross_pair_offset``), and falls back to the bracket's middle when the latch disagrees with the decision (``test_latch_zero_outside_the_bracket_falls_back_and_is_counted``). ``make calibration`` compares it with DC bisections of seven comparators of both ripple seeds at tt, ss_cold and ff_hot (see Threshold calibration). Not yet: seed 1 at ss_cold, where the bisections stop on a hold-latch output between logic levels.
    * - 3
      - A fit over all samples of a ramp under a two-period ripple averages +7 / -7 mV to nothing and passes a failing seed.
      - serious
@@ -83,7 +83,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - The ripple estimator put clean even and odd thresholds up to 2.9 mV apart against a margin of 0.14 mV, so the ripple row was shown neither met nor missed.
      - serious
      - The first latch's regeneration is timed instead of read at a fixed instant, and the estimator is compared with a DC bisection of the same comparators and seed.
-     - Threshold calibration: on the extracted slice before its first latch's resize, errors within 0.31 mV of a common +0.73 to +0.80 mV, which is the ramp's slope times the comparators' lag, and at most 0.46 mV when referred to the converter's aperture instant. Not yet: the error of 0.99 to 1.11 mV as the ripple bench reads it at the edge and the square wave's readback error of up to 0.52 mV against the bound of 0.5 mV, no run at ss_cold, none on the slice as it is now. The case stands on the pending list as threshold_calibration.
+     - Threshold calibration on the extracted slice as it is now: errors within 0.40 mV of a common +0.69 to +0.83 mV, which is the ramp's slope times the comparators' lag, and at most 0.47 mV when referred to the converter's aperture instant. Not yet: the error of 0.86 to 1.12 mV as the ripple bench reads it at the edge and the square wave's readback error of up to 0.82 mV against the bound of 0.5 mV, and seed 1 at ss_cold. The case stands on the pending list as threshold_calibration.
    * - E
      - Under the 50 mV square wave on AVDD, tap minus VIN moved by about 2 mV at taps 4 and 12 and 3.2 mV at tap 8 at every sampling edge, at tt and ff_hot. The preamp outputs follow AVDD through the rsil loads and couple through the input devices' gate-drain overlap into the taps, which recovered slowly through the ladder and the midpoint capacitor on AVSS.
      - serious
@@ -194,3 +194,8 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
      - serious
      - CML-to-CMOS tail 4.7 um, 36 uA at tt (Design failures, "Missed decision at ss_cold after the first latch's resize").
      - Ripple bench at ss_cold (1.78 and 2.21 mV, no fallback) and the whole run at every corner.
+   * - AA
+     - At ss_cold, on the sample where a comparator's decision changes, t can still be at mid-supply 0.2 to 0.6 ns into the hold phase, inside the window where the encoder samples it on the falling ckd edge.
+     - minor
+     - Not yet mended (Design failures, "Late hold-latch capture at ss_cold").
+     - Ramp, ripple and wake-up benches at ss_cold pass in the clean-clone run. The DC bisections of ``make calibration`` stop on it at ss_cold.

@@ -42,11 +42,11 @@ The worst ripple shift of every sample comes with the supply edges 100 ps before
 
 signoff/pending lists what is still open, and CI prints it: the calibration of the ripple bench's threshold estimator against a DC bisection, whose error read at the clock edge exceeds 0.5 mV (below), the preamp's plan budgets at two crossings of the specification's ranges outside the locked corners, shown out of reach with an NMOS input pair (Crossings of the specification's ranges), and the missed metastability stretch row, shown out of reach within the power limit. No binding row stands there.
 
-The ripple bench reads each comparator's threshold from a ramp, on even and odd sampling edges apart, by timing the first latch's regeneration inside the bracket where the decision flips (see Threshold calibration). Its ramp rises 5.6 mV per sample, twice the ramp bench's slope, to keep the bench within its share of the CI time. Against DC bisections of seven comparators on the extracted slice before its first latch was resized, on the ripple bench's own ramp at tt and ff_hot with both seeds (`make calibration`), the estimator reads 0.73 to 0.80 mV high on average and at most 1.11 mV, and reads a 3 mV square wave back within 0.52 mV. The common part is the ramp's slope times the comparators' lag behind VIN, which cancels in the ripple shift, and with VIN referred to the converter's aperture instant the largest error is 0.46 mV. The bisections at ss_cold did not run through, and the calibration stands in signoff/pending.
+The ripple bench reads each comparator's threshold from a ramp, on even and odd sampling edges apart, by timing the first latch's regeneration inside the bracket where the decision flips (see Threshold calibration). Its ramp rises 5.6 mV per sample, twice the ramp bench's slope, to keep the bench within its share of the CI time. Against DC bisections of seven comparators on the extracted slice, on the ripple bench's own ramp at tt and ff_hot with both seeds and at ss_cold with seed 2 (`make calibration`), the estimator reads 0.69 to 0.83 mV high on average and at most 1.12 mV, and reads a 3 mV square wave back within 0.82 mV. The common part is the ramp's slope times the comparators' lag behind VIN, which cancels in the ripple shift, and with VIN referred to the converter's aperture instant the largest error is 0.47 mV. The bisections of seed 1 at ss_cold stopped on a hold-latch output between logic levels (Design failures, "Late hold-latch capture at ss_cold"). The calibration stands in signoff/pending.
 
 The encoder runs in every converter bench as a digital co-simulation that draws no current. In the ripple bench its DVDD charge is carried by a proxy of kit devices (ip/locfa_encoder_proxy.sp), clocked by ckd and sized to the routed encoder's 3.29 pC per cycle, which returns through the shared 0.5 ohm ground. The ripple figures above are taken with that proxy, not with the encoder's own transistors. The other converter benches run without it.
 
-The model, its parameters and its long records are described in doc/model.md, and the macro's figures are gathered in doc/datasheet.md. The model holds every threshold of the transistor ramp within 0.125 LSB. Its error rate misses the stretch row by three orders of magnitude at every corner, because a late decision reaches t only about 1 ns after the third latch passes 20 mV, so that the third latch adds little regeneration. Three attempts at tt, outside CI, on the slice before its first latch's resize took the rate from 1.8e-8 to 9.8e-12. On the present slice the same steps are estimated at about 1.3e-11 with the active power near 21.3 mW, so the row is out of reach in this architecture within the power limit (Behavioural model, Metastability). A transistor run of the extracted converter on a 246 MHz sine at tt, outside CI, gives an SNDR of 24.1 dB on 128 samples against 25.1 dB for ideal codes of the same samples, which is also what the static model gives for them (Behavioural model).
+The model, its parameters and its long records are described in doc/model.md, and the macro's figures are gathered in doc/datasheet.md. The model holds every threshold of the transistor ramp within 0.125 LSB. Its error rate misses the stretch row by three orders of magnitude at every corner, because a late decision reaches t only about 1 ns after the third latch passes 20 mV, so that the third latch adds little regeneration. Three attempts at tt, outside CI, on the slice before its first latch's resize took the rate from 1.8e-8 to 9.8e-12. On the present slice the same steps are estimated at about 1.3e-11 with the active power near 21.3 mW, so the row is out of reach in this architecture within the power limit (Behavioural model, Metastability). A transistor run of the extracted converter on a 246 MHz sine at tt, outside CI, gives an SNDR of 24.0 dB on 128 samples against 25.1 dB for ideal codes of the same samples, which is also what the static model gives for them (Behavioural model).
 
 The ramp at tt of the clean-clone run, judged on every code with DATA_VALID high, plotted by locfa/plot.py from that run's table:
 
@@ -121,7 +121,7 @@ The project needs ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Ma
 |---|---|
 | `make ramp` | installs the Python packages, builds the encoder library, runs the ramp at tt (about 15 minutes of one core, with its progress every 16 ns of simulated time), prints each judged code against VIN and writes `build/ramp_tt.png` |
 | `make ramp-plot` | writes the committed plot `doc/ramp_tt.png` from the last ramp run, running the ramp first if there is none |
-| `make calibration` | compares the ripple bench's threshold estimator with DC bisections of comparators 0, 2, 5, 8, 11, 14 and 16 on both ripple seeds at tt, ss_cold and ff_hot, outside CI (about 220 CPU-minutes, 50 minutes with five runs at once) |
+| `make calibration` | compares the ripple bench's threshold estimator with DC bisections of comparators 0, 2, 5, 8, 11, 14 and 16 on both ripple seeds at tt, ss_cold and ff_hot, outside CI (about 240 CPU-minutes, 50 minutes with five runs at once) |
 | `make crossings` | runs each block's bench at the locked corners and three crossings of the specification's ranges, outside CI (doc/crossings.md) |
 | `make test` | installs the Python packages, builds the encoder library, runs the logic benches and the tests of the measurement code |
 | `make layout` | draws the slice with Magic in batch, writes build/layout/locfa_slice.gds and the three-slice stack, extracts the slice and writes the reduced netlist build/layout/locfa_slice.sim.spice |

@@ -26,7 +26,7 @@ All runs are of the schematic, made by `make calibration` at tt or by the same c
 
 The first clean and square ramps of seed 2 ran at reltol 2e-3 and stopped with 'timestep too small'. The clean ramp was taken from a run of the same deck at reltol 1e-3, and the square ramp was repeated with `--only square`.
 
-The later runs are those of `make calibration` on the extracted slice before its first latch was resized (Design failures, "First latch slow at ff, 1.14 V and 105 C"): comparators 0, 2, 5, 8, 11, 14 and 16 of both seeds at tt, ss_cold and ff_hot, 54 ngspice runs and 217 CPU-minutes in 50 minutes with five runs at once. The figure referred to the aperture instant was then read from the same runs with `--analyse-only --aperture 235e-12`.
+The later runs are those of `make calibration` on the extracted slice before its first latch was resized (Design failures, "First latch slow at ff, 1.14 V and 105 C"): comparators 0, 2, 5, 8, 11, 14 and 16 of both seeds at tt, ss_cold and ff_hot, 54 ngspice runs and 217 CPU-minutes in 50 minutes with five runs at once. The figure referred to the aperture instant was then read from the same runs with `--analyse-only --aperture 235e-12`. The same command, with `--aperture 235e-12` in its configuration, was then run on the present slice (the design files of commit 651153d): 54 runs and 242 CPU-minutes in 50 minutes.
 
 ## Results
 
@@ -50,7 +50,7 @@ Every error against the bisection has the same sign. The ramp reads 0.44 to 0.60
 
 The bound of 0.5 mV is therefore met by the spread of the errors about their mean, by the clean parity difference and at tt by the square wave's readback once the memory is taken out, but not by the largest error against the DC bisection (0.73 to 0.90 mV), nor by the square wave's readback itself (0.56 to 0.70 mV), nor at ff_hot by that readback with the memory taken out (0.61 mV).
 
-### Extracted slice, ripple ramp
+### Extracted slice before the first latch's resize, ripple ramp
 
 | Figure | tt, seed 1 | tt, seed 2 | ff_hot, seed 1 | ff_hot, seed 2 |
 |---|---|---|---|---|
@@ -64,7 +64,21 @@ The bound of 0.5 mV is therefore met by the spread of the errors about their mea
 
 Every error against the bisection again has the same sign, and the common part grows with the ramp's slope, from +0.44 to +0.60 mV at 2.8 mV per sample to +0.73 to +0.80 mV at 5.6 mV per sample. A comparator decides on VIN as it was somewhat before the clock edge, because the preamp and the first latch's track pair follow VIN with a delay, so on a rising ramp the threshold read at the edge lies above the DC threshold by the slope times that delay. The sine bench measured the converter's aperture delay at 235 ps before the ck crossing at tt (Behavioural model, Model against the transistor sine). With each clean threshold referred to VIN that much earlier, using the ramp's slope over whole clock periods so that the kick at the edges cancels, the largest error falls to 0.34 to 0.46 mV at tt and ff_hot. The ripple bench does not apply this, because its figure is a difference of two ramps of the same slope, in which the lag cancels. The aperture delay was measured only at tt and before the first latch's resize, and it was used unchanged at ff_hot.
 
-At ss_cold every bisection of both seeds stopped with 'a decision between logic levels'. The bisection deck reads t[k] at fixed times after each step of VIN, and at ss_cold it found 0.55 to 0.97 V there, mostly in the first cycle after a step, so the fixed read times do not hold at the slow corner. That deck was not changed.
+### Extracted slice as it is now, ripple ramp
+
+| Figure | tt, seed 1 | tt, seed 2 | ss_cold, seed 2 | ff_hot, seed 1 | ff_hot, seed 2 |
+|---|---|---|---|---|---|
+| largest error against the bisection | 0.96 mV | 1.12 mV | 1.08 mV | 0.86 mV | 1.03 mV |
+| mean error | +0.70 mV | +0.81 mV | +0.83 mV | +0.69 mV | +0.78 mV |
+| largest departure from the mean error | 0.36 mV | 0.40 mV | 0.31 mV | 0.21 mV | 0.31 mV |
+| largest error with VIN referred to 235 ps before the edge | 0.32 mV | 0.47 mV | 0.42 mV | 0.21 mV | 0.38 mV |
+| largest clean difference between even and odd thresholds | 0.42 mV | 0.63 mV | 0.62 mV | 0.30 mV | 0.45 mV |
+| largest error reading back the 3 mV square wave | 0.53 mV | 0.82 mV | 0.81 mV | 0.30 mV | 0.56 mV |
+| brackets that fell back to their middle, clean and square | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+
+Seed 1 at ss_cold stopped with 'a decision between logic levels' (below). On the present slice the errors against the bisection are again all of one sign and within 0.40 mV of a common +0.69 to +0.83 mV, and within 0.47 mV when referred to the aperture instant, but the square wave is read back with errors of up to 0.82 mV, more than on the slice before its resize.
+
+Before the first latch's resize every bisection of both seeds at ss_cold stopped with 'a decision between logic levels'. The bisection deck reads t[k] 0.6 ns into the hold phase of three cycles after each step of VIN, and at ss_cold it found 0.37 to 0.72 V there, in the first cycle after a step that changes the decision and, when VIN is within a fraction of a millivolt of the threshold, in later cycles too. The hold latch has not settled by then (Design failures, "Late hold-latch capture at ss_cold"), and the deck was not changed.
 
 ## Cost of the ripple bench
 
@@ -84,4 +98,4 @@ Against the slower ramp, the steeper ramp's thresholds lie 0.23 to 0.30 mV highe
 
 ## Limits
 
-The estimator is calibrated at tt and ff_hot, on both seeds, on the extracted slice before the first latch's resize and on the schematic before the slice's earlier resize. It was not calibrated at ss_cold, where the bisection deck's read times fail, and not on the slice as it is now. Its error against the DC bisection exceeds 0.5 mV at every calibrated corner as read at the edge (0.73 to 1.11 mV), and is within it only when referred to the converter's aperture instant (0.34 to 0.46 mV), which the ripple bench does not do. The square wave's readback error is 0.25 to 0.52 mV. The case stays in signoff/pending as threshold_calibration. The levels at which the latch is timed are fractions of its measured swing so that they follow the corner.
+The estimator is calibrated at tt and ff_hot on both seeds and at ss_cold on seed 2, on the extracted slice as it is now and before its first latch's resize, and at tt and ff_hot on the schematic before the slice's earlier resize. Read at the clock edge, as the ripple bench reads it, its error against the DC bisection exceeds 0.5 mV everywhere (0.73 to 1.12 mV). Referred to the converter's aperture instant, which the ripple bench does not do, it stays within 0.47 mV. The square wave's readback error reaches 0.82 mV. The case stays in signoff/pending as threshold_calibration. The levels at which the latch is timed are fractions of its measured swing so that they follow the corner.

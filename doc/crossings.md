@@ -60,7 +60,7 @@ The slice bench (schematic) at the same corners, with the tap at 0.80, 0.96 and 
 
 Before its resize the first latch regenerated with 125.6 ps at ff_hot_low and 115.2 ps at ff_wcs_hot (decision bench, extracted), above the slice's 110 ps, while it met the bound with 105.0 ps at ff_hot. From ff_hot to ff_hot_low the load stays at 2.88 kohm, but the bias core delivers 12% less current at 1.14 V, so the tail fell from 153 to 134 uA and the cross pair's gm R from 2.32 to 2.13. At ff_wcs_hot the worst-case resistors cut the tail to 125 uA while the load grew to 3.51 kohm. The latch follows tau = C / (gm - 1/R - gds) with about 41 fF on each output of the extraction at every corner, so at ff_hot_low the bound needed gm - 1/R - gds to rise from 0.328 to 0.375 mS.
 
-The first three attempts edited the extracted netlist in place, with the extracted wiring capacitance left as it was. The fourth combined two of them on the same netlist, and the fifth was drawn and extracted. Time constants are from the decision bench at tt, ff_hot, ff_hot_low and ff_wcs_hot, and every decision was right in every run.
+The first three attempts edited the extracted netlist in place, with the extracted wiring capacitance left as it was. The fourth combined two of them on the same netlist, and the fifth was drawn and extracted. Its figures are those of the slice as it is now, with the CML-to-CMOS tail widened as well, which does not touch the first latch. Time constants are from the decision bench at tt, ff_hot, ff_hot_low and ff_wcs_hot, and every decision was right in every run.
 
 | Attempt | tt | ff_hot | ff_hot_low | ff_wcs_hot | Cost |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ More current through the same cross pair lowers its gm/Id (11.0 to 10.2 /V at ff
 
 At ff_hot_low the top comparator's input pair is 63 mV out of saturation at balance and the preamp gain is 2.82. At ff_wcs_hot the pair sits at the edge of saturation and the bandwidth is 1.38 GHz. Every decision with 20 mV of input was still right at every tap. These plan budgets are not rows of the specification.
 
-Three attempts edited the schematic's preamp (slice bench, schematic):
+Three attempts edited the schematic's preamp on the slice before its first latch's resize, which left the preamp as it was (slice bench, schematic):
 
 | Attempt | Gain, tt / ff_hot / ff_hot_low / ff_wcs_hot | Bandwidth | Margin at balance, top tap |
 |---|---|---|---|

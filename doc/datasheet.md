@@ -66,7 +66,7 @@ Every figure names its source: extracted (the converter with its comparator slic
 | input-referred noise | preamp and first latch, .noise (estimate) | 155 | 184 | 240 | uV rms | extracted, model bench, clean-clone run |
 | DNL, INL | 200 offset draws of 1.91 mV sigma, worst draw | | | 0.44, 0.36 | LSB | model, `make model-record` on the clean-clone run's tt parameters |
 | SNDR | near-Nyquist sine 0.5 dB below full scale, worst of 20 offset draws | 24.45 | 24.56 | 24.60 | dB | model, clean-clone run |
-| SNDR | 246 MHz sine 0.5 dB below full scale, 128 samples, no mismatch | | 24.1 | | dB | extracted, the sine bench at tt (`make sine`) |
+| SNDR | 246 MHz sine 0.5 dB below full scale, 128 samples, no mismatch | | 24.0 | | dB | extracted, the sine bench at tt (`make sine`) |
 | aperture delay | against the ck crossing at the slices | | -235 | | ps | extracted, the sine bench at tt (`make sine`) |
 | errors above 1 LSB | per sample, near-Nyquist sine, every unresolved decision counted | 1.2e-9 | 1.4e-9 | 6.5e-9 | | model, clean-clone run |
 | model against the transistor ramp | threshold distance, both parities | 0.076 | 0.076 | 0.125 | LSB | model against extracted, clean-clone run |
@@ -76,7 +76,7 @@ Every figure names its source: extracted (the converter with its comparator slic
 
 The encoder runs in the converter benches as a digital co-simulation that draws no current. Its DVDD charge is present in the ripple bench only, through a proxy of kit devices clocked by ckd and sized to the routed encoder's 3.29 pC per cycle (3.30, 3.37 and 3.19 pC at tt, ss and ff on benches/encoder_proxy.sp). The ripple figure above is taken with that proxy, not with the encoder's own transistors.
 
-The model's offset sigma comes from static draws of the preamp and the first latch's track stage, and reads 1.91 mV where the offset bench reads 2.19 mV. With 2.19 mV the model gives DNL and INL of 0.50 and 0.41 LSB at worst over 200 draws (Behavioural model). The model's SNDR holds no dynamic error at the input's full slew, where the transistor run of the extracted converter reads 24.1 dB against 25.1 dB for ideal codes of the same samples, so both figures are given. The error rate misses the specification's stretch row of 1e-12 at every corner (Behavioural model).
+The model's offset sigma comes from static draws of the preamp and the first latch's track stage, and reads 1.91 mV where the offset bench reads 2.19 mV. With 2.19 mV the model gives DNL and INL of 0.50 and 0.41 LSB at worst over 200 draws (Behavioural model). The model's SNDR holds no dynamic error at the input's full slew, where the transistor run of the extracted converter reads 24.0 dB against 25.1 dB for ideal codes of the same samples, so both figures are given. The error rate misses the specification's stretch row of 1e-12 at every corner (Behavioural model).
 
 ## Encoder
 

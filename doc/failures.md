@@ -251,3 +251,7 @@ With the larger first latch, the model's block deck stopped at ff_hot. L1 starte
 ## Missed decision at ss_cold after the first latch's resize
 
 The first clean-clone run with the resized first latch (commit c82ce92) failed the ripple row at ss_cold, seed 1, with 7.31 mV. Comparator 4 read 7.5 mV apart on its clean even and odd edges, because one odd sample 1.2 mV above its threshold came out 0 while its first latch had regenerated to 1. Run again with the slice's internal nodes saved, L2 and L3 took the right value, but the CML-to-CMOS output fell only to 0.40 V by the rising ck edge and then stalled there while the edge disturbed L3, so dec rose too late and the hold latch, open only while ck is high, let its keeper pull held back to 0. The slice before the resize, run on the same deck, had dec at 0.9 V 0.1 ns after the same edge, so the capture there had little margin too. The CML-to-CMOS tail is now 4.7 um (36 uA at tt, its power-down foot scaled to match), which took active power at tt to 18.9 mW (clean-clone run of commit 651153d). On the first netlist with only that tail widened, the same sample reaches held = 0.97 V when ck falls, and on the drawn slice the ripple bench at ss_cold reads 1.78 and 2.21 mV on the two seeds with no bracket falling back.
+
+## Late hold-latch capture at ss_cold
+
+With the CML-to-CMOS tail widened, the ripple bench at ss_cold passes, but on the sample where a comparator's decision changes, t can still sit at 0.51 to 0.53 V 0.2 to 0.6 ns after ck falls (comparator 4, seed 1, ripple bench at ss_cold on the slice of commit 651153d), where every other decision is at a logic level. The DC bisections of the calibration at ss_cold stop on the same effect, with t at 0.55 to 0.6 V at the first read after a step that changes the decision, both on the slice before its first latch's resize and on the present slice. A decision that L2 takes at the end of its phase reaches dec only as ck rises, so the hold latch starts its hold phase before held has settled. The encoder samples t on the falling ckd edge, 0.12 to 0.21 ns after ck at the slices, inside that window. Every conversion row passes at ss_cold, because such a sample lies at the thermometer edge, where a wrong bit costs at most the one code step that the input is crossing. Not mended. The remedies in view are a faster CML-to-CMOS stage or a hold latch clocked later than ck.

@@ -95,12 +95,12 @@ The offsets of 1.91 mV sigma never swap two thresholds, so the correction change
 
 | Figure | Value |
 |---|---|
-| SNDR of the converter's codes (extracted slice) | 24.11 dB |
-| SNDR of VIN's ideal codes at the aperture delay | 25.06 dB |
-| SNDR of the model's codes at the same VIN, nominal thresholds and noise | 25.06 dB |
+| SNDR of the converter's codes (extracted slice) | 23.95 dB |
+| SNDR of VIN's ideal codes at the aperture delay | 25.08 dB |
+| SNDR of the model's codes at the same VIN, nominal thresholds and noise | 25.08 dB |
 | aperture delay against the ck crossing | -235 ps |
-| samples off their ideal code by one, farthest outside its bin | 22 of 128, 0.32 LSB |
+| samples off their ideal code by one, farthest outside its bin | 24 of 128, 0.38 LSB |
 
-The transistor run was made by `signoff sim signoff/locfa.toml sine --corner tt` on the tree of commit b10b83c with benches/sine.sp (a comment changed since) and locfa/sine.py as committed later, and read with the model parameters of the tt run above.
+The transistor run was made by `signoff sim signoff/locfa.toml sine --corner tt` on the tree of commit 651153d, the commit of the clean-clone run, and read by locfa/sine.py with the model parameters of that run at tt. Before the first latch's resize the same bench gave 24.11 dB, 22 samples off by one and 0.32 LSB, at the same aperture delay.
 
-The converter's aperture delay is 235 ps before the ck crossing at the slices, the preamp's and the first latch's lag behind VIN. With the codes aligned, 22 of the 128 samples differ from the ideal code by one, and the farthest lies 0.32 LSB (6.5 mV) outside its bin. The static model has no such errors. They come at the input's full slew, where the preamps' kick into VIN and the taps and their recovery from overdrive are the likely sources, which were not separated, so the datasheet states the transistor figure beside the model's. 128 points resolve the SNDR only to a few tenths of a dB.
+The converter's aperture delay is 235 ps before the ck crossing at the slices, the preamp's and the first latch's lag behind VIN. With the codes aligned, 24 of the 128 samples differ from the ideal code by one, and the farthest lies 0.38 LSB (7.6 mV) outside its bin. The static model has no such errors. They come at the input's full slew, where the preamps' kick into VIN and the taps and their recovery from overdrive are the likely sources, which were not separated, so the datasheet states the transistor figure beside the model's. 128 points resolve the SNDR only to a few tenths of a dB.

@@ -607,12 +607,17 @@ proc dummy_poly {name side} {
     rect poly [expr {$x - $l / 2.0}] [expr {$dev($name,bottom) - 0.18}] \
         [expr {$x + $l / 2.0}] [expr {$dev($name,top) + 0.18}]
 }
+# width and finger count of a device, from its own entry where it has one
+proc own_size {shared own} {
+    global size
+    if {[info exists size(${own}_w)]} {
+        return [list $size(${own}_w) $size(${own}_nf)]
+    }
+    return [list $size(${shared}_w) $size(${shared}_nf)]
+}
 proc stage_tail {stage x} {
     global size bottom_row
-    set w $size(tail_w); set nf $size(tail_nf)
-    if {[info exists size(${stage}_tail_w)]} {
-        set w $size(${stage}_tail_w); set nf $size(${stage}_tail_nf)
-    }
+    lassign [own_size tail ${stage}_tail] w nf
     set finger [expr {double($w) / $nf}]
     set pitch [expr {$size(tail_l) + 0.38}]
     set x [expr {$x + $nf / 2.0 * $pitch}]
@@ -622,10 +627,7 @@ proc stage_tail {stage x} {
     }
     set x [expr {[col x${stage}_tail $nf] + 0.5}]
     gate x${stage}_tail $x 1 nbias
-    set w $size(pd_foot_w); set nf $size(pd_foot_nf)
-    if {[info exists size(pd_${stage}_foot_w)]} {
-        set w $size(pd_${stage}_foot_w); set nf $size(pd_${stage}_foot_nf)
-    }
+    lassign [own_size pd_foot pd_${stage}_foot] w nf
     set finger [expr {double($w) / $nf}]
     set x [expr {$x + 0.5 + $nf / 2.0 * ($size(pd_l) + 0.38)}]
     mos xpd_${stage}_foot nmos $w $size(pd_l) $nf $x [expr {$bottom_row + $finger / 2.0}]

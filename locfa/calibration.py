@@ -147,7 +147,8 @@ def analyse(folder, arguments, supply):
 
 
 def ramp_slope(record, start):
-    """VIN's slope over whole clock periods, so that the kick at each edge cancels."""
+    """VIN's slope between sampling edges two periods apart, so that neither the kick at the
+    edges nor a difference between even and odd samples enters it."""
     columns = read_wrdata(record, ("vin", "ck"))
     edges = clock_edges(columns["time"], columns["ck"], rising=True)
     edges = edges[edges >= start]

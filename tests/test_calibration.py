@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from locfa import calibration as cal
-from locfa.records import RecordError
+from locfa.records import RecordError, read_wrdata
+from locfa.sampling import clock_edges
 from locfa.transfer import threshold as ideal_threshold
 from recordgen import HIGH, PERIOD, STEP, ideal_thresholds, ramp_record, square, write_wrdata
 
@@ -243,7 +244,12 @@ def test_no_aperture_no_figure(tmp_path):
     assert "aperture_threshold_error_mv" not in figures
 
 
-def test_ramp_slope_needs_edges(tmp_path):
+@pytest.mark.parametrize("left", [0, 2])
+def test_ramp_slope_needs_three_edges(tmp_path, left):
     (tmp_path / "ramp.txt").write_text(ramp_text())
+    columns = read_wrdata(tmp_path / "ramp.txt", ("ck",))
+    edges = clock_edges(columns["time"], columns["ck"], rising=True)
+    start = edges[-left] if left else edges[-1] + PERIOD
     with pytest.raises(RecordError):
-        cal.ramp_slope(tmp_path / "ramp.txt", 1.0)
+        cal.ramp_slope(tmp_path / "ramp.txt", start)
+    assert cal.ramp_slope(tmp_path / "ramp.txt", edges[-3]) == 0.0

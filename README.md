@@ -111,7 +111,7 @@ The converter benches integrate with gear at a 50 ps largest step, because trape
 | signoff/slice.toml (DRC, LVS, extraction, decision bench, fault) | 3 decision runs | under 1 | about 25 s for the whole configuration |
 | whole `.ci/run` | | 36.6 minutes on 8 cores | |
 
-The run-minutes add up to 223, and to at most 224 with the slice's configuration, within the 360 allowed, and the ripple bench's to 81, within its 150. Each ripple and model run counts once although it keeps up to three processes busy, and every run is counted at the wall time from the first file that it wrote to its last, on a machine that held more ngspice processes than cores. The machine's own CPU count over the whole `.ci/run` was not recorded for this run. The model bench reports its own CPU time: 7.7, 8.3 and 8.0 CPU-minutes at tt, ss_cold and ff_hot, of which its transistor ramp took 6.0, 6.0 and 6.4. The offset bench searches 40 mV in 8 steps of its bisection (to 156 uV), 94 ns of simulated time per seed.
+The run-minutes add up to 223, and to at most 224 with the slice's configuration, within the 360 allowed, and the ripple bench's to 81, within its 150. Each ripple and model run counts once although it keeps up to three processes busy, and every run is counted at the wall time from the first file that it wrote to its last, on a machine that held more ngspice processes than cores. The machine's own CPU count over the whole `.ci/run` was not recorded for this run, and the benches other than the model do not record their CPU time, so the table gives run-minutes rather than CPU-minutes. With 8 cores for 36.6 minutes the whole run can have used at most 293 CPU-minutes. The model bench reports its own CPU time: 7.7, 8.3 and 8.0 CPU-minutes at tt, ss_cold and ff_hot, of which its transistor ramp took 6.0, 6.0 and 6.4. The offset bench searches 40 mV in 8 steps of its bisection (to 156 uV), 94 ns of simulated time per seed.
 
 ## Using it
 

@@ -142,7 +142,7 @@ The changes to the plan's slice and ladder (lower ladder impedance, midpoint cap
    * - P
      - The supply kick into VIN peaks 0.19 to 0.28 ns after a supply edge, so edges 100 ps before the sampling edge may not be the worst alignment (changed-plan review).
      - minor
-     - The ripple bench keeps 100 ps.
+     - The ripple bench keeps 100 ps before the rising CLKP edge. The datasheet gives its figure for the two alignments run only, because an edge just ahead of the aperture instant moves the top comparator further.
      - benches/ripple_taps.sp at tt (schematic) with the supply edges 100, 200 and 300 ps before the sampling edge: worst tap minus VIN 0.68, 0.50 and 0.34 mV. A sweep of the alignment on the ripple bench itself was not run.
    * - Q
      - With 12.5 ohm half-segments the ladder draws 0.8 mA, so its drops in the force lines put REFT_F and REFB_F about 10 mV inside the sensed references, and a bench that sets the force pins misses the thresholds (changed-plan review).

@@ -22,7 +22,7 @@ The figures below come from the whole run of `signoff run signoff/locfa.toml` wi
 | ramp: reversals | 0 | 0 | tt, ss_cold, ff_hot | extracted |
 | ramp: distance from the ideal bin | at most 1 LSB | 0.070 / 0.008 / 0.176 LSB | tt / ss_cold / ff_hot | extracted |
 | comparator offset sigma, 40 seeds | at most 5 mV | 2.19 mV | tt | extracted |
-| ripple shift, worst of both alignments and parities, encoder current proxy on DVDD | at most 6 mV | 1.49 and 1.84 / 1.78 and 2.21 / 1.63 and 1.76 mV | tt / ss_cold / ff_hot, seeds 1 and 2 | extracted |
+| ripple shift, worst of the two alignments run (see the datasheet) and both parities, encoder current proxy on DVDD | at most 6 mV | 1.49 and 1.84 / 1.78 and 2.21 / 1.63 and 1.76 mV | tt / ss_cold / ff_hot, seeds 1 and 2 | extracted |
 | wake-up, PD released to DATA_VALID | at most 40 ns | 32.4 to 34.8 ns | worst at ss_cold | extracted |
 | codes off by more than 1 LSB while DATA_VALID is high | 0 | 0 | tt, ss_cold, ff_hot | extracted |
 | active power from AVDD, REFT and REFB | at most 22 mW | 18.9 mW | tt | extracted |
@@ -38,7 +38,7 @@ The figures below come from the whole run of `signoff run signoff/locfa.toml` wi
 | router violations | 0 | 0 | | routed encoder |
 | encoder DVDD power, random input (stretch, no limit) | | 1.98 mW | typical library | routed encoder |
 
-The worst ripple shift of every sample comes with the supply edges 100 ps before the sampling edges, and no bracket fell back to its middle. The planted faults are caught as follows: startup_disconnected reads 40 ns at every corner against the 20 ns of bias_startup, kelvin_sense_misplaced reads 0.42 to 0.60 LSB against the 0.15 LSB of model_agreement, majority_bypassed gives 1320 failed checks on the logic bench, and short_load fails the slice's LVS.
+Of the two alignments run, the larger ripple shift of every sample comes with the supply edges 100 ps before the rising CLKP edge, and no bracket fell back to its middle. The planted faults are caught as follows: startup_disconnected reads 40 ns at every corner against the 20 ns of bias_startup, kelvin_sense_misplaced reads 0.42 to 0.60 LSB against the 0.15 LSB of model_agreement, majority_bypassed gives 1320 failed checks on the logic bench, and short_load fails the slice's LVS.
 
 signoff/pending lists what is still open, and CI prints it: the calibration of the ripple bench's threshold estimator against a DC bisection, whose error read at the clock edge exceeds 0.5 mV (below), the preamp's plan budgets at two crossings of the specification's ranges outside the locked corners, shown out of reach with an NMOS input pair (Crossings of the specification's ranges), and the missed metastability stretch row, shown out of reach within the power limit. No binding row stands there.
 

@@ -24,7 +24,7 @@ VIN is sampled at the rising edge of ck. The extended code e = floor((VIN - REFB
 | REFT_F, REFT_S | in | 1.12 V | ladder top, force and sense |
 | REFB_F, REFB_S | in | 0.80 V | ladder bottom, force and sense |
 | CLKP, CLKN | in | 0 to 1.2 V | complementary 500 MHz clock, 60 ps edges, each through 50 ohm |
-| PD | in | DVDD | power-down, active high, asynchronous, any pulse width |
+| PD | in | DVDD | power-down, active high, asynchronous, any pulse width. PD must be held high while AVDD and DVDD come up, because DATA_VALID and the codes are undefined until PD has been high once |
 | CODE[3:0] | out | DVDD | output code, registered |
 | UNR, OVR | out | DVDD | input below REFB, input above REFT, registered |
 | DATA_VALID | out | DVDD | codes are good, registered |
@@ -57,7 +57,7 @@ Every figure names its source: extracted (the converter with its comparator slic
 | missing codes and flags, reversals | 128-cycle ramp, 0.78 to 1.14 V | | 0 | 0 | | extracted, clean-clone run |
 | distance of a code from its ideal bin | same ramp | 0.008 | 0.070 | 0.176 | LSB | extracted, clean-clone run |
 | comparator offset sigma | 40 mismatch seeds, DC bisection | | 2.19 | | mV | extracted, clean-clone run, tt |
-| threshold shift under supply ripple | 50 mVpp, 250 MHz square wave on AVDD, either alignment, 2 mismatch seeds, encoder current proxy on DVDD | 1.49 | 1.84 | 2.21 | mV | extracted, clean-clone run |
+| threshold shift under supply ripple | 50 mVpp, 250 MHz square wave on AVDD with its edges at the falling clock edges or 100 ps before the rising CLKP edge, 2 mismatch seeds, encoder current proxy on DVDD. Edges just ahead of the aperture instant move the top comparator further and are not covered by this figure | 1.49 | 1.84 | 2.21 | mV | extracted, clean-clone run |
 | wake-up time | PD released to DATA_VALID high, codes within 1 LSB after it | 32.4 | 34.6 | 34.8 | ns | extracted, clean-clone run |
 | active power | AVDD, REFT and REFB, near mid-scale | | 18.9 | | mW | extracted, clean-clone run, tt |
 | power-down current | AVDD, clock and VIN running | | | 5.55 | uA | extracted, clean-clone run, ff_hot |
